@@ -1,0 +1,54 @@
+* mastrel fast shaper
+.subckt shaper_fast in out fb vref ibias vdd vss
+
+* bias
+Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode, long for a low saturation voltage in the tail
+Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 25 uA tail for gm, keeps the block under 30 uA with the bias
+
+* OTA
+* lvt pair because vref is only 0.65 V, weak inversion for gm and L=3 for 41 dB of gain
+Xin_ref mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6
+Xin_sum out sum tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* long lvt mirror, L=8 keeps the systematic offset under 5 mV at ff_hot
+Xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+Xload_out out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* differentiator
+* C1 8.2 pF, sets 0.3 us peaking with R1 and the 1.5 kohm source, bottom plates on the driven input
+Xc1_0 mid in sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
+Xc1_1 mid in sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
+* R1 32 kohm in two units
+* R1 and R2 share one 16 kohm unit, so the gain is a ratio of unit counts
+Xr1_0 mid r1_0 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr1_1 r1_0 sum vss sky130_fd_pr__res_high_po_0p35 l=15.11
+
+* integrator feedback
+* C2 0.86 pF is the smallest plate the 20 um rule allows, which caps R2 near 340 kohm, bottom plate on the driven side
+Xc2 sum fb sky130_fd_pr__cap_mim_m3_1 w=20.55 l=20.55
+* R2 is 20 units (10 R1) instead of 8.5 R1 to make up the 8% that the finite loop gain costs
+Xr2_0 fb r2_0 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_1 r2_0 r2_1 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_6 r2_5 r2_6 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+Xr2_19 r2_18 sum vss sky130_fd_pr__res_high_po_0p35 l=15.11
+
+* estimated wire loads
+Cw_sum sum vss 20f
+Cw_out out vss 20f
+Cw_mid mid vss 10f
+.ends shaper_fast

@@ -1,0 +1,282 @@
+"""Figures from the waveforms and spectra that the benches write with wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+
+# A pulse counts as present above half of the lowest slow gain of the specification (15 mV/fC).
+PRESENT_MV_PER_FC = 7.5
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} names of the header")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no vector {name} in the data")
+    return data[name]
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:g} s lies outside the run")
+    return float(np.interp(when, time, values))
+
+
+def mean_over(time, values, start, stop):
+    """Time-weighted mean between start and stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    span_time = np.concatenate(([start], time[inside], [stop]))
+    span_values = np.interp(span_time, time, values)
+    return float(np.trapezoid(span_values, span_time) / (stop - start))
+
+
+def deposits(time, current):
+    """Start time and charge of each detector current pulse."""
+    peak = np.max(np.abs(current)) if len(current) else 0.0
+    if peak <= 0:
+        raise MeasureError("no deposit current")
+    flowing = np.abs(current) > 0.1 * peak
+    starts = np.flatnonzero(flowing[1:] & ~flowing[:-1]) + 1
+    ends = np.flatnonzero(~flowing[1:] & flowing[:-1]) + 1
+    if flowing[0] or len(ends) < len(starts):
+        raise MeasureError("a deposit current pulse is cut off by the run")
+    found = []
+    for first, last in zip(starts, ends):
+        # the whole pulse, from the sample before it rises to the sample after it falls
+        span = slice(max(first - 2, 0), min(last + 2, len(time)))
+        level = 0.1 * peak * np.sign(current[first])
+        rise = time[first - 1] + (level - current[first - 1]) * (time[first] - time[first - 1]) / (current[first] - current[first - 1])
+        found.append((float(rise), float(abs(np.trapezoid(current[span], time[span])))))
+    return found
+
+
+def deposit(time, current):
+    found = deposits(time, current)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} deposits where one was expected")
+    return found[0]
+
+
+def pulse(time, values, start, window):
+    """Baseline over the microsecond before start, then amplitude and time to the highest point within window."""
+    baseline = mean_over(time, values, start - 1e-6, start)
+    inside = np.flatnonzero((time >= start) & (time <= start + window))
+    if len(inside) < 3:
+        raise MeasureError(f"too few points in the pulse window after {start:g} s")
+    top = inside[np.argmax(values[inside])]
+    peak_time, peak_value = time[top], values[top]
+    if inside[0] < top < inside[-1]:
+        # a parabola through the three highest points
+        t = time[top - 1:top + 2] - time[top]
+        v = values[top - 1:top + 2]
+        a, b, c = np.polyfit(t, v, 2)
+        if a < 0:
+            offset = -b / (2 * a)
+            if t[0] <= offset <= t[2]:
+                peak_time, peak_value = time[top] + offset, c - b * b / (4 * a)
+    return baseline, float(peak_value - baseline), float(peak_time - start)
+
+
+def rising_edges(time, values, low, high, after=None):
+    """Rising crossings of high, each armed again only after a fall below low."""
+    if after is not None:
+        values = values[time >= after]
+    count, armed = 0, values[0] < low if len(values) else False
+    for value in values:
+        if armed and value > high:
+            count, armed = count + 1, False
+        elif value < low:
+            armed = True
+    return count
+
+
+def first_crossing(time, values, level, rising, after):
+    """Time at which values first cross level in the given direction after a time."""
+    keep = time >= after
+    t, v = time[keep], values[keep]
+    above = v > level
+    steps = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    if len(steps) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    k = steps[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def enc(frequency, density, volts_per_electron):
+    """Equivalent noise charge in electrons from an output noise density in V/sqrt(Hz)."""
+    if volts_per_electron <= 0:
+        raise MeasureError("the gain per electron must be positive")
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies must rise")
+    return math.sqrt(np.trapezoid(density ** 2, frequency)) / volts_per_electron
+
+
+def code(data, vdd, when):
+    bits = [value_at(column(data, "time"), column(data, f"v(l_trim{bit})"), when) > vdd / 2 for bit in range(5)]
+    return sum(1 << bit for bit, high in enumerate(bits) if high)
+
+
+def channel(folder, vdd, name="channel.dat"):
+    data = read_wrdata(os.path.join(folder, name))
+    time = column(data, "time")
+    start, charge = deposit(time, column(data, "i(vqsense)"))
+    femtocoulombs = charge * 1e15
+    figures = {}
+    for name, window in (("slow", 8e-6), ("fast", 2e-6)):
+        baseline, amplitude, peak = pulse(time, column(data, f"v({name})"), start, window)
+        figures[f"{name}_gain_mv_fc"] = amplitude * 1e3 / femtocoulombs
+        figures[f"{name}_peak_us"] = peak * 1e6
+        figures[f"{name}_baseline_v"] = baseline
+    done = first_crossing(time, column(data, "v(done)"), vdd / 2, True, 0.0)
+    figures["hits"] = rising_edges(time, column(data, "v(hit)"), 0.3 * vdd, 0.7 * vdd, after=done)
+    figures["trim_code"] = code(data, vdd, start)
+    # idle: after calibration, before the deposit
+    idle_start = done + 0.5 * (start - done)
+    figures["power_mw"] = -vdd * mean_over(time, column(data, "i(vdd)"), idle_start, start) * 1e3
+    return figures
+
+
+def powerup(folder, vdd):
+    return channel(folder, vdd, "powerup.dat")
+
+
+def present(amplitude, charge):
+    if amplitude * 1e3 < PRESENT_MV_PER_FC * charge * 1e15:
+        raise MeasureError(f"no pulse: {amplitude * 1e3:.3g} mV for {charge * 1e15:.3g} fC")
+
+
+def noise(folder, vdd):
+    pulse_data = read_wrdata(os.path.join(folder, "noise_pulse.dat"))
+    time = column(pulse_data, "time")
+    start, charge = deposit(time, column(pulse_data, "i(vqsense)"))
+    _, amplitude, _ = pulse(time, column(pulse_data, "v(slow)"), start, 8e-6)
+    present(amplitude, charge)
+    spectrum = read_wrdata(os.path.join(folder, "noise_spectrum.dat"))
+    volts_per_electron = amplitude / (charge / ELECTRON)
+    return {"enc_e": enc(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"), volts_per_electron)}
+
+
+def baseline(folder, vdd):
+    data = read_wrdata(os.path.join(folder, "baseline.dat"))
+    time = column(data, "time")
+    found = deposits(time, column(data, "i(vqsense)"))
+    if len(found) != 2:
+        raise MeasureError(f"{len(found)} deposits where two were expected")
+    figures, levels = {}, []
+    for label, (start, charge) in zip(("low", "high"), found):
+        base, amplitude, _ = pulse(time, column(data, "v(slow)"), start, 8e-6)
+        present(amplitude, charge)
+        levels.append(base)
+        figures[f"slow_gain_{label}_mv_fc"] = amplitude * 1e3 / (charge * 1e15)
+        for node, name in (("in", "v(in)"), ("amp", "v(xch.amp)"), ("out", "v(xch.out)")):
+            figures[f"{node}_{label}_v"] = value_at(time, column(data, name), start)
+    # a magnitude: a fall of the baseline counts as much as a rise
+    figures["slow_shift_mv"] = abs(levels[1] - levels[0]) * 1e3
+    return figures
+
+
+def ramps(time, values, shortest=2e-6):
+    """Spans of at least shortest over which values rise steadily, as (start, stop) pairs.
+
+    The waveform is resampled every 100 ns, so that a glitch coupled into the threshold
+    (the mux switching, a clock edge) neither starts a ramp nor splits one.
+    """
+    grid = np.arange(time[0], time[-1], 100e-9)
+    if len(grid) < 3:
+        raise MeasureError("the run is too short to hold a ramp")
+    slope = np.diff(np.interp(grid, time, values)) / 100e-9
+    steady = np.percentile(slope, 95)
+    if steady <= 0:
+        raise MeasureError("the threshold never ramps")
+    rising = np.concatenate(([False], slope > 0.25 * steady, [False]))
+    starts = np.flatnonzero(rising[1:] & ~rising[:-1])
+    stops = np.flatnonzero(~rising[1:] & rising[:-1])
+    return [(float(grid[a]), float(grid[b])) for a, b in zip(starts, stops) if grid[b] - grid[a] >= shortest]
+
+
+def trip_point(time, threshold, output, start, stop, vdd):
+    """Threshold at which the output is high half the time, over a linear ramp.
+
+    With noise, the chance that the output is high falls from 1 to 0 across the trip
+    point, so over a linear ramp the share of time high, times the ramp's span, is the
+    distance from the ramp's start to the trip point.
+    """
+    low, high = value_at(time, threshold, start), value_at(time, threshold, stop)
+    if value_at(time, output, start) < vdd / 2 or value_at(time, output, stop) > vdd / 2:
+        raise MeasureError(f"the trip point lies outside the ramp from {low:.4g} to {high:.4g} V")
+    share = mean_over(time, (output > vdd / 2).astype(float), start, stop)
+    return low + share * (high - low)
+
+
+def calib(folder, vdd):
+    data = read_wrdata(os.path.join(folder, "calib.dat"))
+    time, fast = column(data, "time"), column(data, "v(fast)")
+    threshold, output = column(data, "v(vth)"), column(data, "v(hit)")
+    spans = ramps(time, threshold)
+    if len(spans) != 2:
+        raise MeasureError(f"{len(spans)} threshold ramps where two were expected")
+    start, charge = deposit(time, column(data, "i(vqsense)"))
+    _, amplitude, _ = pulse(time, fast, start, 2e-6)
+    present(amplitude, charge)
+    volts_per_fc = amplitude / (charge * 1e15)
+    done = first_crossing(time, column(data, "v(done)"), vdd / 2, True, 0.0)
+    if not spans[0][1] < done < spans[1][0]:
+        raise MeasureError("calibration did not finish between the two ramps")
+    offsets = [trip_point(time, threshold, output, a, b, vdd) - mean_over(time, fast, a, b) for a, b in spans]
+    return {
+        "raw_fc": offsets[0] / volts_per_fc,
+        "residual_fc": offsets[1] / volts_per_fc,
+        "raw_mv": offsets[0] * 1e3,
+        "residual_mv": offsets[1] * 1e3,
+        "trim_code": code(data, vdd, start),
+        "fast_gain_mv_fc": volts_per_fc * 1e3,
+    }
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads $SIGNOFF_DIR, $SIGNOFF_VDD)")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = BENCHES[argv[1]](folder, vdd)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+BENCHES = {"channel": channel, "noise": noise, "baseline": baseline, "calib": calib, "powerup": powerup}
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

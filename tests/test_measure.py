@@ -1,0 +1,237 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def cr_rc(time, start, tau, amplitude):
+    """Exact CR-RC (n = 1) step response: peak amplitude at start + tau."""
+    x = np.clip(time - start, 0, None) / tau
+    return amplitude * x * np.exp(1 - x)
+
+
+def current_pulse(time, start, charge):
+    """The benches' deposit: 1 ns edges, 10 ns flat."""
+    corners = [start, start + 1e-9, start + 11e-9, start + 12e-9]
+    return np.interp(time, corners, [0, 1, 1, 0], left=0, right=0) * charge / 11e-9
+
+
+def grid(stop, step, *starts):
+    """A coarse time axis, fine across each deposit as ngspice's breakpoints make it."""
+    fine = [start + np.arange(0, 13e-9, 0.5e-9) for start in starts]
+    return np.unique(np.concatenate([np.arange(0, stop, step), *fine]))
+
+
+# pulse shape
+
+@pytest.mark.parametrize("tau", [2e-6, 0.3e-6])
+def test_cr_rc_peaking_time_and_amplitude(tau):
+    time = np.arange(0, 20e-6, 10e-9)
+    values = 0.65 + cr_rc(time, 5e-6, tau, 0.05)
+    baseline, amplitude, peak = measure.pulse(time, values, 5e-6, 10 * tau)
+    assert baseline == pytest.approx(0.65, abs=1e-9)
+    assert amplitude == pytest.approx(0.05, rel=1e-4)
+    assert peak == pytest.approx(tau, rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second, peak", [(0.02, 0.04, 10.5e-6), (0.04, 0.02, 0.5e-6)])
+def test_pulse_picks_the_higher_of_two_unequal_bumps_in_either_order(first, second, peak):
+    time = np.arange(0, 20e-6, 10e-9)
+    values = cr_rc(time, 2e-6, 0.5e-6, first) + cr_rc(time, 12e-6, 0.5e-6, second)
+    _, amplitude, found = measure.pulse(time, values, 2e-6, 17e-6)
+    assert amplitude == pytest.approx(0.04, rel=1e-3)
+    assert found == pytest.approx(peak, rel=1e-2)
+
+
+def test_deposit_charge_and_start():
+    time = grid(10e-6, 10e-9, 3e-6)
+    start, charge = measure.deposit(time, current_pulse(time, 3e-6, 2.635e-15))
+    assert charge == pytest.approx(2.635e-15, rel=2e-2)
+    assert start == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_deposit_counts_two_pulses():
+    time = grid(10e-6, 10e-9, 2e-6, 6e-6)
+    current = current_pulse(time, 2e-6, 1e-15) + current_pulse(time, 6e-6, 3e-15)
+    found = measure.deposits(time, current)
+    assert [round(q * 1e15, 1) for _, q in found] == [1.0, 3.0]
+    with pytest.raises(measure.MeasureError):
+        measure.deposit(time, current)
+
+
+# noise
+
+def test_enc_from_a_known_white_density():
+    frequency = np.linspace(0, 1e6, 1001)
+    density = np.full_like(frequency, 1e-6)
+    # 1 uV/sqrt(Hz) over 1 MHz is 1 mV rms; at 1 uV per electron that is 1000 e-
+    assert measure.enc(frequency, density, 1e-6) == pytest.approx(1000, rel=1e-9)
+    assert measure.enc(frequency, 2 * density, 1e-6) == pytest.approx(2000, rel=1e-9)
+
+
+def test_enc_refuses_a_falling_frequency_axis_and_a_zero_gain():
+    with pytest.raises(measure.MeasureError):
+        measure.enc(np.array([2.0, 1.0]), np.array([1.0, 1.0]), 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.enc(np.array([1.0, 2.0]), np.array([1.0, 1.0]), 0.0)
+
+
+# edges and trip points
+
+def test_rising_edges_count_each_pulse_once_through_chatter():
+    time = np.arange(0, 10, 0.01)
+    values = np.zeros_like(time)
+    values[(time > 2) & (time < 3)] = VDD
+    values[(time > 2.995) & (time < 3.005)] = 0.8  # chatter inside the hysteresis
+    values[(time > 6) & (time < 7)] = VDD
+    assert measure.rising_edges(time, values, 0.3 * VDD, 0.7 * VDD) == 2
+    assert measure.rising_edges(time, values, 0.3 * VDD, 0.7 * VDD, after=5) == 1
+
+
+def test_trip_point_of_a_clean_comparator():
+    time = np.linspace(0, 20e-6, 20001)
+    threshold = 0.62 + 3000 * time
+    output = np.where(threshold < 0.6573, VDD, 0.0)
+    assert measure.trip_point(time, threshold, output, 0, 20e-6, VDD) == pytest.approx(0.6573, abs=1e-5)
+
+
+def test_trip_point_with_noise_is_unbiased():
+    rng = np.random.default_rng(7)
+    time = np.linspace(0, 20e-6, 200001)
+    threshold = 0.62 + 3000 * time
+    output = np.where(threshold < 0.641 + rng.normal(0, 2e-3, len(time)), VDD, 0.0)
+    assert measure.trip_point(time, threshold, output, 0, 20e-6, VDD) == pytest.approx(0.641, abs=2e-4)
+
+
+def test_trip_point_outside_the_ramp_fails():
+    time = np.linspace(0, 1, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_point(time, time, np.full_like(time, VDD), 0, 1, VDD)
+
+
+# benches on synthetic waveforms
+
+def channel_waveforms(slow_gain, fast_gain, hit_pulses=1):
+    time = grid(70e-6, 10e-9, 50e-6)
+    charge = 2.635e-15
+    columns = {"time": time}
+    columns["v(slow)"] = 0.65 + cr_rc(time, 50e-6, 2e-6, slow_gain * 1e-3 * charge * 1e15)
+    columns["v(fast)"] = 0.651 + cr_rc(time, 50e-6, 0.3e-6, fast_gain * 1e-3 * charge * 1e15)
+    hit = np.zeros_like(time)
+    hit[(time > 10e-6) & (time < 11e-6)] = VDD  # during calibration, not counted
+    for k in range(hit_pulses):
+        hit[(time > 50.1e-6 + k * 2e-6) & (time < 50.5e-6 + k * 2e-6)] = VDD
+    columns["v(hit)"] = hit
+    columns["v(done)"] = np.where(time > 35e-6, VDD, 0.0)
+    for bit, level in enumerate((1, 0, 1, 1, 0)):  # code 13
+        columns[f"v(l_trim{bit})"] = np.full_like(time, level * VDD)
+    columns["i(vdd)"] = np.full_like(time, -0.2e-3)
+    columns["i(vqsense)"] = current_pulse(time, 50e-6, charge)
+    return columns
+
+
+def test_channel_figures(tmp_path):
+    write(tmp_path / "channel.dat", channel_waveforms(21.5, 30.0))
+    figures = measure.channel(str(tmp_path), VDD)
+    assert figures["slow_gain_mv_fc"] == pytest.approx(21.5, rel=1e-2)
+    assert figures["fast_gain_mv_fc"] == pytest.approx(30.0, rel=1e-2)
+    assert figures["slow_peak_us"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["fast_peak_us"] == pytest.approx(0.3, rel=2e-2)
+    assert figures["slow_baseline_v"] == pytest.approx(0.65, abs=1e-6)
+    assert figures["fast_baseline_v"] == pytest.approx(0.651, abs=1e-6)
+    assert figures["hits"] == 1
+    assert figures["trim_code"] == 13
+    assert figures["power_mw"] == pytest.approx(0.36, rel=1e-6)
+
+
+def test_channel_counts_a_double_hit(tmp_path):
+    write(tmp_path / "channel.dat", channel_waveforms(21.5, 30.0, hit_pulses=2))
+    assert measure.channel(str(tmp_path), VDD)["hits"] == 2
+
+
+def baseline_waveforms(shift):
+    time = grid(420e-6, 20e-9, 20e-6, 400e-6)
+    charge = 2.635e-15
+    slow = 0.65 + np.where(time > 40e-6, shift, 0.0)
+    slow += cr_rc(time, 20e-6, 2e-6, 0.056) + cr_rc(time, 400e-6, 2e-6, 0.055)
+    return {
+        "time": time,
+        "v(slow)": slow,
+        "i(vqsense)": current_pulse(time, 20e-6, charge) + current_pulse(time, 400e-6, charge),
+        "v(in)": np.full_like(time, 1.2),
+        "v(xch.amp)": np.where(time > 40e-6, 1.12, 1.18),
+        "v(xch.out)": np.full_like(time, 0.75),
+    }
+
+
+@pytest.mark.parametrize("shift", [0.030, -0.030])
+def test_baseline_shift_is_a_magnitude(tmp_path, shift):
+    write(tmp_path / "baseline.dat", baseline_waveforms(shift))
+    figures = measure.baseline(str(tmp_path), VDD)
+    assert figures["slow_shift_mv"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["amp_low_v"] == pytest.approx(1.18)
+    assert figures["amp_high_v"] == pytest.approx(1.12)
+
+
+def test_baseline_without_the_second_pulse_fails(tmp_path):
+    columns = baseline_waveforms(0.0)
+    columns["v(slow)"] = np.where(columns["time"] > 300e-6, 0.65, columns["v(slow)"])
+    write(tmp_path / "baseline.dat", columns)
+    with pytest.raises(measure.MeasureError, match="no pulse"):
+        measure.baseline(str(tmp_path), VDD)
+
+
+# broken input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.channel(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "short_row.dat", "header_only.dat", "nan.dat"])
+def test_garbled_output_fails(case):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, case))
+
+
+def test_cli_fails_on_missing_output(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["measure.py", "noise"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_cli_prints_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "channel.dat", channel_waveforms(21.5, 30.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["measure.py", "channel"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert math.isclose(float(lines["hits"]), 1)
+
+
+def test_ramps_ignore_a_glitch():
+    time = np.linspace(0, 80e-6, 80001)
+    threshold = np.interp(time, [0, 3e-6, 23e-6, 56e-6, 76e-6, 80e-6], [0.62, 0.62, 0.68, 0.62, 0.68, 0.68])
+    threshold[(time > 40e-6) & (time < 40.02e-6)] += 0.01
+    spans = measure.ramps(time, threshold)
+    assert len(spans) == 2
+    assert spans[0][0] == pytest.approx(3e-6, abs=0.2e-6)
+    assert spans[1][1] == pytest.approx(76e-6, abs=0.2e-6)

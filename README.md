@@ -1,0 +1,42 @@
+# mastrel
+
+mastrel is one readout channel for a silicon-strip gamma-ray spectrometer in SKY130: a
+charge-sensitive preamplifier whose feedback resistor is a replica-biased weak-inversion MOSFET,
+slow (2 us) and fast (0.3 us) CR-RC shapers, and a discriminator whose 5-bit offset trim is set at
+power-up by a SystemVerilog state machine, run in ngspice through d_cosim and Verilator.
+
+```
+ strip 7 pF, 0.05 nA          +-- follower --+-- shaper_slow (2 us) ---------------> slow
+  --10 ohm--> in -- preamp ---+              +-- shaper_fast (0.3 us) --> discriminator --> hit
+                  | Cf, Rf                                                 ^    ^
+              rfbias (vgrf)                                         vth ---+    +--- calib logic
+```
+
+## Results
+
+Schematic figures at tt (1.8 V, 27 C), from `signoff sim signoff/mastrel.toml BENCH --corner tt`:
+
+| figure | value | bench |
+|---|---|---|
+| hits for one 59.54 keV deposit after calibration | 1 | channel |
+| slow gain | 18.9 mV/fC | channel |
+| slow peaking time | 2.10 us | channel |
+| fast gain | 25.3 mV/fC | channel |
+| fast peaking time | 0.385 us | channel |
+| supply power | 0.435 mW | channel |
+| ENC, 7 pF, 0.05 nA | 169 e- | noise |
+| slow baseline shift, 0.05 to 0.5 nA | 0.002 mV | baseline |
+| preamplifier phase margin, 1 / 3 / 7 pF | 83 / 87 / 90 deg | loop |
+| slow / fast shaper phase margin | 73 / 79 deg | loop |
+
+Rows not met, and parts not built yet, are listed in `signoff/pending`.
+
+## Use
+
+    make typical     # the channel bench at tt
+    make test        # what CI runs: pytest, then signoff run on every configuration
+
+`make noise CD=1p` and `make calib` run the other benches at tt. The project needs `signoff`, the
+sign-off tool of this machine, with ngspice, Verilator and the SKY130 kit under `$PDK_ROOT`. Only a
+last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`.
