@@ -50,10 +50,10 @@ echo "fast_noise_mv = $&fast_noise_mv"
 alterparam noise_sigma = $&sigma
 reset
 
-save v(fast) v(vth) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vqsense)
+save v(fast) v(vref) v(vth) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vqsense)
 tran 5n 88u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata calib.dat v(fast) v(vth) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vqsense)
+wrdata calib.dat v(fast) v(vref) v(vth) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vqsense)
 .endc
 .end

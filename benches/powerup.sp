@@ -38,11 +38,11 @@ cslow slow 0 1p
 
 .control
 set num_threads=1
-save v(slow) v(fast) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd) i(vqsense) v(xch.amp) v(xch.vgrf)
+save v(slow) v(fast) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd) i(vqsense) v(xch.amp) v(xch.vgrf) v(in) v(xch.xpre.nsink) v(xch.xpre.vfsf) v(xch.xpre.vbpf) v(xch.out)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.dat v(slow) v(fast) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd) i(vqsense)
-wrdata powerup_levels.dat v(xch.amp) v(xch.vgrf)
+wrdata powerup_levels.dat v(xch.amp) v(xch.vgrf) v(in) v(xch.xpre.nsink) v(xch.xpre.vfsf) v(xch.xpre.vbpf) v(xch.out)
 .endc
 .end

@@ -250,7 +250,10 @@ def calib(folder, vdd):
     done = first_crossing(time, column(data, "v(done)"), vdd / 2, True, 0.0)
     if not spans[0][1] < done < spans[1][0]:
         raise MeasureError("calibration did not finish between the two ramps")
-    offsets = [trip_point(time, threshold, output, a, b, vdd) - mean_over(time, fast, a, b) for a, b in spans]
+    # Against vref, the zero of the programmed threshold and the level the search compares
+    # fast with, so the fast shaper's own offset counts before the trim and not after it.
+    reference = column(data, "v(vref)")
+    offsets = [trip_point(time, threshold, output, a, b, vdd) - mean_over(time, reference, a, b) for a, b in spans]
     return {
         "raw_fc": offsets[0] / volts_per_fc,
         "residual_fc": offsets[1] / volts_per_fc,
@@ -258,6 +261,7 @@ def calib(folder, vdd):
         "residual_mv": offsets[1] * 1e3,
         "trim_code": code(data, vdd, start),
         "fast_gain_mv_fc": volts_per_fc * 1e3,
+        "fast_offset_mv": (mean_over(time, fast, *spans[1]) - mean_over(time, reference, *spans[1])) * 1e3,
     }
 
 

@@ -198,6 +198,45 @@ def test_baseline_without_the_second_pulse_fails(tmp_path):
         measure.baseline(str(tmp_path), VDD)
 
 
+def calib_waveforms(raw_mv, residual_mv, fast_offset_mv, vref=0.65):
+    """The calib bench's ramps, with trip points set against vref and a fast baseline off it."""
+    time = grid(88e-6, 10e-9, 80e-6)
+    charge = 2.635e-15
+    threshold = np.interp(time, [0, 3e-6, 23e-6, 56e-6, 76e-6], [0.62, 0.62, 0.68, 0.62, 0.68])
+    trip = vref + np.where(time < 40e-6, raw_mv, residual_mv) * 1e-3
+    columns = {"time": time}
+    columns["v(fast)"] = vref + fast_offset_mv * 1e-3 + cr_rc(time, 80e-6, 0.3e-6, 30e-3 * charge * 1e15)
+    columns["v(vref)"] = np.full_like(time, vref)
+    columns["v(vth)"] = threshold
+    columns["v(hit)"] = np.where(threshold < trip, VDD, 0.0)
+    columns["v(done)"] = np.where(time > 40e-6, VDD, 0.0)
+    for bit, level in enumerate((0, 1, 1, 1, 0)):  # code 14
+        columns[f"v(l_trim{bit})"] = np.full_like(time, level * VDD)
+    columns["i(vqsense)"] = current_pulse(time, 80e-6, charge)
+    return columns
+
+
+@pytest.mark.parametrize("raw_mv, residual_mv", [(3.0, 0.4), (-3.0, -0.4)])
+def test_calib_offsets_are_taken_against_vref(tmp_path, raw_mv, residual_mv):
+    write(tmp_path / "calib.dat", calib_waveforms(raw_mv, residual_mv, fast_offset_mv=2.0))
+    figures = measure.calib(str(tmp_path), VDD)
+    assert figures["raw_mv"] == pytest.approx(raw_mv, abs=0.02)
+    assert figures["residual_mv"] == pytest.approx(residual_mv, abs=0.02)
+    assert figures["fast_gain_mv_fc"] == pytest.approx(30.0, rel=1e-2)
+    assert figures["raw_fc"] == pytest.approx(raw_mv / 30.0, rel=2e-2)
+    assert figures["residual_fc"] == pytest.approx(residual_mv / 30.0, rel=6e-2)
+    assert figures["fast_offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["trim_code"] == 14
+
+
+def test_calib_without_a_finished_search_fails(tmp_path):
+    columns = calib_waveforms(3.0, 0.4, fast_offset_mv=2.0)
+    columns["v(done)"] = np.zeros_like(columns["time"])
+    write(tmp_path / "calib.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.calib(str(tmp_path), VDD)
+
+
 # broken input
 
 def test_missing_file_fails(tmp_path):

@@ -24,11 +24,15 @@ Schematic figures at tt (1.8 V, 27 C), from `signoff sim signoff/mastrel.toml BE
 | fast gain | 25.3 mV/fC | channel |
 | fast peaking time | 0.385 us | channel |
 | supply power | 0.435 mW | channel |
-| ENC, 7 pF, 0.05 nA | 169 e- | noise |
+| ENC, 7 pF, 0.05 nA with its shot noise | 172 e- | noise |
 | slow baseline shift, 0.05 to 0.5 nA | 0.002 mV | baseline |
 | preamplifier phase margin, 1 / 3 / 7 pF | 83 / 87 / 90 deg | loop |
 | slow / fast shaper phase margin | 73 / 79 deg | loop |
+| discriminator offset against vref, raw / trimmed (no mismatch) | 0.079 / -0.108 fC | calib |
+| trim code (no mismatch) | 13 | calib |
 
+The channel does not yet come up from a supply ramp within the 400 us that the `powerup` bench
+waits (0 hits at tt), because the preamplifier's filtered bias lines take milliseconds to charge.
 Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 ## Use

@@ -24,24 +24,53 @@ With pfet_01v8 as the input device, the input sat about 1.06 V below vdd at tt, 
 left the NMOS cascode in triode. The input device and its copy in `rfbias` are
 pfet_01v8_lvt, which puts `in` near 1.30 V at tt (`baseline` bench).
 
-## Power-up wait (second review, case S1)
+## Power-up: the bias filters, not vgrf
 
-The `powerup` bench ramps the supply and the bench currents from zero in 10 us and holds
-reset for 400 us. At tt `amp` sits at the rail until about 150 us, because `vgrf` is
-charged only by the replica's 1 nA and the leakage pulls `amp` away while Rf is off. At
-440 us `amp` was still 50 mV from its settled level, and the slow gain of that run read
-14.7 mV/fC against 18.9 mV/fC settled. The discriminator still fired once in that run, but with the preamplifier as committed the whole sign-off run gave 0 hits at every corner, so the row is pending. The wait
-before `start` is therefore at least 400 us, and the row `powerup_function` holds the
-channel to one hit after it. A precharge of `vgrf` that is off once settled would shorten
-this; it is not built yet.
+The `powerup` bench ramps the supply and the bench currents from zero in 10 us and holds reset
+for 400 us. A first note put the dead preamplifier down to `vgrf`, charged by the replica's 1 nA.
+The bench was run again at tt with the bias lines saved, and that is not the cause: `vgrf` is at
+1.48 V, its settled level, from 100 us on. The filtered bias lines are. Their pass devices
+(pfet_01v8_lvt 0.42/20, gate at vss) sit in subthreshold while the lines are low, so they charge
+the filter capacitors in milliseconds. At 450 us the follower sink's gate `vfsf` was at 0.053 V
+and `nsink` at 1.03 V, both still rising, `out` stayed at 1.54 V, and the deposit gave
+0.009 mV/fC at `slow` and no hit. The row `powerup_function` is pending. The fix is a start-up
+path that charges the filters without waiting for their RC, and a reset switch across Rf so that
+`amp` does not have to slew down from a rail on Rf's 50 pA; neither is built yet.
+
+In the first version of this bench the leakage was an ideal current that ran from time zero, so
+with the supply at 0 V it drove `in` to 17 V. The detector's leakage is now proportional to the
+supply, as the strip's bias is, and in the run above no saved node left the rails.
 
 ## The first planted fault did not fail its row
 
 Tying Rf's p-well to vss (a slip the plan suggested) left the preamplifier working at tt:
 `amp` fell by 170 mV and the slow baseline still moved by 0.015 mV, well inside the row.
 The fault kept is a replica whose sources and wells are strapped to vss, which leaves Rf
-off so that the leakage rails the preamplifier; the `baseline` bench then finds no test
-pulse and the run is void.
+off so that the leakage rails the preamplifier. The `baseline` bench then finds no test
+pulse and its run is void, which is no catch. The fault is therefore aimed at the `function`
+row: the channel bench still measures its hit count with the preamplifier dead, and reads 0
+at tt (`signoff sim signoff/mastrel.toml channel --corner tt` on a patched copy).
+
+## Gating the hit output with cal
+
+The search trips the comparator at every step, and each trip reached `hit`. A first fix
+replaced the hit buffer with an and2b cell, `hit = disc and not cal`. In the `powerup` run at
+tt this made a hit 3 ns after `done` rose: the last vote had left the comparator high, and
+`cal` fell before the comparator had settled against `vth`. That run counted one hit with a
+dead preamplifier. The gate was taken out again. It needs a signal from the logic that stays
+asserted for a few clock cycles after `cal` falls.
+
+The swap also moved the residual offset of the `calib` bench at tt from -2.69 mV (buffer) to
+-1.54 mV (and2b_2), with the same seed. Only the load on the comparator's output changed, which
+points at kickback from the output stage into `fast` as the systematic part of the residual.
+
+## Leakage shot noise in the detector model
+
+ngspice's current sources make no noise, so the ENC left out the leakage's own 2 q I shot
+noise. The detector model now adds it from a resistor of 2kT/(q I_leak) in a loop of its own,
+copied into `det` by a unit CCCS, with tc1 = 1/300.15 so that it holds at every temperature.
+The `detector` bench gives 1.0000 of 2 q I_leak at tt (0.05 nA) and ff_hot (0.5 nA), and 1.00002
+at ss_cold (0.05 nA), and the ENC at tt went from 169 to 172.5 e- (`noise` bench).
 
 ## Discriminator trim
 
