@@ -131,7 +131,7 @@ names the step that will close it.
      - blocking (function)
      - Not fixed yet. The bias filters need a start-up path that does not wait for their RC, and
        Rf a reset switch, so that ``amp`` starts at its operating point.
-     - ``powerup`` bench, row ``powerup_function`` (pending, 0 hits at tt).
+     - ``powerup`` bench, row ``powerup_function`` (pending, 0 hits at every corner).
    * - D2
      - With the supply at 0 V the ideal leakage source drove ``in`` to 16 to 17 V.
      - bench realism

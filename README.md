@@ -31,8 +31,21 @@ Schematic figures at tt (1.8 V, 27 C), from `signoff sim signoff/mastrel.toml BE
 | discriminator offset against vref, raw / trimmed (no mismatch) | 0.079 / -0.108 fC | calib |
 | trim code (no mismatch) | 13 | calib |
 
+Over the three corners (tt, ss_cold at 1.62 V and -40 C, ff_hot at 1.98 V and 85 C), schematic,
+from the whole `signoff run signoff/mastrel.toml` of CI, with 10 mismatch samples a corner for the
+offsets:
+
+| figure | least | greatest | limit |
+|---|---|---|---|
+| ENC, 7 pF, 0.05 nA | 146 e- | 206 e- (ff_hot) | 250 e- |
+| slow gain | 16.6 mV/fC (ss_cold) | 18.9 mV/fC | 15 to 30 mV/fC |
+| slow peaking time | 1.80 us | 2.37 us (ss_cold) | 1.5 to 2.5 us |
+| slow baseline shift, 0.05 to 0.5 nA | 0.002 mV | 0.010 mV | 50 mV |
+| residual offset after trim | -0.121 fC | 0.064 fC | -0.3 to 0.3 fC |
+| preamplifier phase margin, 1 to 7 pF | 83 deg (ss_cold, 1 pF) | 102 deg | 55 deg |
+
 The channel does not yet come up from a supply ramp within the 400 us that the `powerup` bench
-waits (0 hits at tt), because the preamplifier's filtered bias lines take milliseconds to charge.
+waits (0 hits at every corner), because the preamplifier's filtered bias lines take milliseconds to charge.
 Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 ## Use
