@@ -167,7 +167,7 @@ names the step that will close it.
        value, which is no catch.
      - fault not caught
      - The fault is aimed at row ``function``, whose hit count is still measured with the
-       preamplifier dead (0 hits at tt with the fault, 1 without).
+       preamplifier dead (0 hits at every corner with the fault in CI's faults check, 1 without).
      - ``[[fault]]`` ``replica_source_to_vss``.
    * - D7
      - The function rows run without noise, so a double trigger on a noisy edge cannot show.

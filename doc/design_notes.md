@@ -49,7 +49,8 @@ The fault kept is a replica whose sources and wells are strapped to vss, which l
 off so that the leakage rails the preamplifier. The `baseline` bench then finds no test
 pulse and its run is void, which is no catch. The fault is therefore aimed at the `function`
 row: the channel bench still measures its hit count with the preamplifier dead, and reads 0
-at tt (`signoff sim signoff/mastrel.toml channel --corner tt` on a patched copy).
+at tt (`signoff sim signoff/mastrel.toml channel --corner tt` on a patched copy) and at
+every corner in the faults check of `signoff run`.
 
 ## Gating the hit output with cal
 
