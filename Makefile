@@ -1,10 +1,10 @@
-# mastrel: make typical | noise CD=1p | calib | logic | test | signoff
+# mastrel: make typical | noise CD=1p | calib | logic | draw | layout | test | signoff
 SIGNOFF_CONFIG := signoff/mastrel.toml
 CD ?= 7p
 COSIM := build/cosim/calib_cosim.so
 LOGIC := logic/calib.sv logic/calib_cosim.sv
 
-.PHONY: all logic typical noise calib baseline loop test pytest signoff clean
+.PHONY: all logic typical noise calib baseline loop budget box draw layout pictures test pytest signoff clean
 
 all: logic
 
@@ -33,12 +33,41 @@ baseline:
 loop:
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 
+# noise power by block at each corner, on the schematic
+budget:
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(SIGNOFF_CONFIG) budget --corner $$corner --schematic --at cd=7p --at ileak=0.05n --out build/signoff/budget.$$corner || exit 1; \
+	done
+
+# the channel over the box of supplies, temperatures, process and passives, outside CI
+box: logic draw
+	signoff run signoff/box/box.toml
+
 pytest:
 	python3 -m pytest -q tests
 
+# drawn core: Magic Tcl, one script a cell; GDS and logs stay in build/layout
+DRAWN := preamp pbias rfbias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+draw: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null \
+		|| { tail -20 $*.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# DRC, LVS, extraction and the drawn cells' own benches on the extracted netlists
+layout: draw
+	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+
+pictures: draw
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic draw
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs after installing

@@ -10,10 +10,10 @@ rdet det in 10
 
 .control
 set num_threads=1
-save v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out)
+save v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf)
 tran 10n 420u 0 50n
 set wr_singlescale
 set wr_vecnames
-wrdata baseline.dat v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out)
+wrdata baseline.dat v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf)
 .endc
 .end

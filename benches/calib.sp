@@ -1,5 +1,5 @@
 mastrel calib: raw trip point at code 16, calibration, residual trip point, fast gain
-.param cd=7p ileak=0.05n tdep=80u noise_sigma=0
+.param cd=7p ileak=0.05n tdep=80u noise_sigma=0 noise_step=50n
 .include ../circuits/channel.spice
 .include detector.inc
 .include bias.inc
@@ -10,11 +10,13 @@ vdd vdd 0 {vdd}
 * Devices are silent in transient, so a seeded random current at the input stands in for the
 * channel's noise. The control block sizes it so that the fast output carries the rms noise
 * that .noise gives there.
-inoise 0 det dc 0 ac 1 trrandom(2 10n 0 {noise_sigma} 0)
+inoise 0 det dc 0 ac 1 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
-* reset, then start once the raw trip point has been taken
+* reset, then start once the raw trip point has been taken; power-on reset long past
 vrst rst_src 0 pwl(0 0 2u 0 2.002u {vdd})
 rrst rst_src rst_n 100
+vpor por_src 0 {vdd}
+rpor por_src por_n 100
 vstart start_src 0 pwl(0 0 24u 0 24.002u {vdd} 25u {vdd} 25.002u 0)
 rstart start_src start 100
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
@@ -26,8 +28,8 @@ rvth vth_src vth 1k
 cvth vth 0 1p
 
 xch in slow fast vth vref ibias_pre ibias_rf irep ibias_slow ibias_fast ibias_disc
-+ clk rst_n start hit done
-+ l_clk l_rst_n l_start l_disc l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_cal l_done
++ clk rst_n por_n start hit done
++ l_clk l_rst_n l_start l_disc l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_cal l_done l_mute
 + vdd 0 channel
 cslow slow 0 1p
 
@@ -42,9 +44,11 @@ ac dec 40 100 200Meg
 let gain2 = mag(v(fast))^2
 let f = real(frequency)
 let points = length(f)
+* a value held for 50 ns has a one-sided density of 2 sigma^2 x 50 ns x sinc^2(pi f 50 ns)
+let held = pi * f * 50n
+let gain2 = gain2 * (sin(held) / held)^2
 let band = mean((f[1,points-1] - f[0,points-2]) * (gain2[1,points-1] + gain2[0,points-2]) / 2) * (points - 1)
-* a held random sample every 10 ns has a one-sided density of 2 sigma^2 x 10 ns
-let sigma = noise2.fast_noise_v / sqrt(2 * 10n * band)
+let sigma = noise2.fast_noise_v / sqrt(2 * 50n * band)
 let fast_noise_mv = 1000 * noise2.fast_noise_v
 echo "fast_noise_mv = $&fast_noise_mv"
 alterparam noise_sigma = $&sigma

@@ -6,5 +6,5 @@
 * The clock runs at 2 MHz, so 200 ps edges at the bridges are real standard-cell edges.
 abin [l_disc l_start l_rst_n l_clk] [d_disc d_start d_rst_n d_clk] logic_in
 * d_cosim maps the first node of a list to the top bit of the vector.
-acal [d_disc d_start d_rst_n d_clk] [d_done d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] calib_logic
-about [d_done d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] [l_done l_cal l_trim4 l_trim3 l_trim2 l_trim1 l_trim0] logic_out
+acal [d_disc d_start d_rst_n d_clk] [d_mute d_done d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] calib_logic
+about [d_mute d_done d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] [l_mute l_done l_cal l_trim4 l_trim3 l_trim2 l_trim1 l_trim0] logic_out

@@ -12,8 +12,19 @@ set wr_vecnames
 noise v(slow) inoise dec 50 100 100Meg
 setplot noise1
 wrdata noise_spectrum.dat onoise_spectrum
+op
+wrdata noise_levels.dat v(in) v(xch.amp) v(xch.vgrf)
+
+* every device's output noise, integrated and at 20, 80 and 300 kHz
+noise v(slow) inoise dec 20 100 100Meg 1
+set filetype=ascii
+setplot noise4
+write noise_devices.raw all
+setplot noise3
+write noise_device_spectra.raw all
 save v(slow) i(vqsense)
 tran 5n 20u 0 10n
 wrdata noise_pulse.dat v(slow) i(vqsense)
+
 .endc
 .end

@@ -17,35 +17,35 @@ Xload_out out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=8 ad=10.44 as=10
 * C1 8.2 pF, sets 0.3 us peaking with R1 and the 1.5 kohm source, bottom plates on the driven input
 Xc1_0 mid in sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
 Xc1_1 mid in sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
-* R1 32 kohm in two units
-* R1 and R2 share one 16 kohm unit, so the gain is a ratio of unit counts
-Xr1_0 mid r1_0 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr1_1 r1_0 sum vss sky130_fd_pr__res_high_po_0p35 l=15.11
+* R1 22 kohm in two units
+* R1 and R2 share one 10.9 kohm unit, so the gain is a ratio of unit counts
+Xr1_0 mid r1_0 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr1_1 r1_0 sum vss sky130_fd_pr__res_high_po_0p35 l=10.2
 
 * integrator feedback
-* C2 0.86 pF is the smallest plate the 20 um rule allows, which caps R2 near 340 kohm, bottom plate on the driven side
+* C2 0.86 pF is the smallest plate the 20 um rule allows, bottom plate on the driven side
 Xc2 sum fb sky130_fd_pr__cap_mim_m3_1 w=20.55 l=20.55
-* R2 is 20 units (10 R1) instead of 8.5 R1 to make up the 8% that the finite loop gain costs
-Xr2_0 fb r2_0 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_1 r2_0 r2_1 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_6 r2_5 r2_6 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-Xr2_19 r2_18 sum vss sky130_fd_pr__res_high_po_0p35 l=15.11
+* R2 is 20 units (10 R1), short of R1 C1 / C2 because the OTA's own delay already adds to the peaking
+Xr2_0 fb r2_0 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_1 r2_0 r2_1 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_6 r2_5 r2_6 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+Xr2_19 r2_18 sum vss sky130_fd_pr__res_high_po_0p35 l=10.2
 
 * estimated wire loads
 Cw_sum sum vss 20f

@@ -20,23 +20,23 @@ names the step that will cover it; such parts are also listed in ``signoff/pendi
        distributed-RC noise alone gives 220 to 260 e-.
      - blocking (ENC)
      - Rf is one short nfet_01v8_lvt in weak inversion, gate under 5 fF of its own.
-     - ``noise`` bench, row ``enc``, at every corner. The check of Rf's noise current at 20, 80 and
-       300 kHz against the kit's formula is not covered yet (corner step).
+     - ``noise`` bench, row ``enc``, at every corner. ``make budget`` prints Rf's noise current at
+       20, 80 and 300 kHz against 2 q (I_F + I_R): 1.06, 0.97 and 1.12 times it at tt, ss_cold
+       and ff_hot, flat in frequency (schematic).
    * - R2
      - A common-gate chain saturates near 0.27 nA, so 0.5 nA rails the preamplifier.
      - blocking (baseline shift)
      - Rf's source sits on the ``amp`` side, so more leakage raises its V_GS.
-     - ``baseline`` bench, row ``slow_baseline_shift``, which prints ``in``, ``amp``, ``out`` and
-       the slow gain at 0.5 nA. The planted fault ``replica_source_to_vss`` starves Rf and rails the
-       preamplifier; it voids the baseline run, so it is aimed at row ``function`` (see D6).
+     - ``baseline`` bench, row ``slow_baseline_shift``, which prints ``in``, ``amp``, ``out``,
+       Rf's V_DS and V_GS, and the slow gain and peak at 0.5 nA (rows ``slow_gain_high_leakage``
+       and ``slow_peaking_high_leakage``).
    * - R3
      - An operating-point baseline bench prints a shift near 0 mV with ``amp`` railed, because
        ``slow`` is AC coupled.
      - false pass
      - The baseline bench is a transient with a test deposit at each leakage, and a missing pulse
        fails the measurement and voids the run.
-     - ``baseline`` bench; test ``test_baseline_without_the_second_pulse_fails``. With the fault
-       ``replica_source_to_vss`` planted, the baseline run at tt finds no test pulse and is void.
+     - ``baseline`` bench; test ``test_baseline_without_the_second_pulse_fails``.
    * - R4
      - An NMOS follower with its body at vss has a gain of 0.75 to 0.8 and is cut off at ss_cold
        with 0.5 nA.
@@ -53,9 +53,10 @@ names the step that will cover it; such parts are also listed in ``signoff/pendi
    * - R6
      - RC moves +25.5% at ss_cold and -23.2% at ff_hot, and the Rf decay shortens the peak.
      - risk (slow peaking)
-     - MIM plates 20 um or more a side; the slow peak is tuned to 2.01 us at tt.
-     - ``channel`` bench, row ``slow_peaking``, at every corner. The crossing runs of transistors
-       against passives are not run yet (corner step).
+     - MIM plates 20 um or more a side; the slow peak is centred between the corners.
+     - ``channel`` bench, row ``slow_peaking``, at every corner. The run over the box (design
+       notes) shows the passives' spread alone nearly fills the window; the miss is listed in
+       ``signoff/pending``.
    * - R7
      - A model built from 4kT/Rf and 2qI missed the transistors' ENC by about 40%.
      - blocking (model agreement)
@@ -77,28 +78,29 @@ names the step that will cover it; such parts are also listed in ``signoff/pendi
        first levels table implied a replica current 1,000 times too large.
      - blocking (slow gain)
      - rfbias gets its own ``irep`` of 1 nA into 20 replica units, so k x I_rep = 50 pA.
-     - ``baseline`` bench prints ``in`` and ``amp`` at both leakages. Printing Rf's id, vds and vgs
-       at every corner is not covered yet (corner step).
+     - ``baseline`` bench prints ``in``, ``amp``, Rf's V_DS and V_GS at both leakages, every
+       corner. Rf carries the leakage there, 0.05 and 0.5 nA. The replica's V_GS and Rf's AC
+       resistance are not printed.
    * - R11
      - Tuned to 1.97 us at tt, the slow peak reads 1.517 us at ff_hot, and a 1 sigma Rf offset
        takes it to 1.49 us.
      - risk (slow peaking)
-     - tt target 2.01 us; Rf and replica at 1.26/3.
-     - ``channel`` bench, row ``slow_peaking``, at ff_hot. The runs with Rf offset and a high
-       replica current are not run yet (corner step).
+     - Rf and replica at 1.26/3; the tt peak centred at 2.13 us.
+     - Rows ``slow_peaking_high_leakage`` (ff_hot at 0.5 nA, 1.57 us, extracted) and
+       ``slow_peaking_mismatch`` (10 samples a corner). A run with a high replica current is not
+       made.
    * - R12
      - The kit's lvt noise model gives Rf 1.4 to 1.8 times 2q(I_F + I_R).
      - minor
      - The budget takes 80 e- for the parallel noise.
-     - ``noise`` bench, row ``enc``. The print of Rf's noise beside both expressions is not
-       covered yet (corner step).
+     - ``make budget``: at Rf's bias here the kit gives 0.97 to 1.12 times 2 q (I_F + I_R).
    * - S1
      - At power-up the replica's 1 nA charges whatever sits on ``vgrf``; until then Rf is off and
        the leakage pulls ``amp`` down, so a calibration started early finishes on a dead
        preamplifier and the next deposit gives no hit.
      - blocking (function)
-     - See the design notes: the power-up case.
-     - ``powerup`` bench, row ``powerup_function``.
+     - Power-on reset with a start-up bypass and a reset switch (D1).
+     - ``powerup`` bench, rows ``powerup_function`` and the other power-up rows.
    * - S2
      - A signed figure passes a lone maximum however far it falls below it: a model 39% low, or a
        baseline that drops by 80 mV.
@@ -107,13 +109,14 @@ names the step that will cover it; such parts are also listed in ``signoff/pendi
      - ``test_baseline_shift_is_a_magnitude`` with shifts of both signs; the model's figure is
        pending with the model.
 
+
 Review of the first landing
 ---------------------------
 
 The landed netlists, benches and measurements were then read, and the power-up bench, a
 per-device noise breakdown and the slow gain at 0.5 nA were run again. D1 to D13 are those
-findings. The rows give what this landing changed and what it ran; a finding that is still open
-names the step that will close it.
+findings. Figures name their bench; "extracted" means the drawn preamp, pbias and rfbias were
+simulated from their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -125,86 +128,152 @@ names the step that will close it.
      - Fix
      - Covered by
    * - D1
-     - The channel is dead for more than 450 us after power-up. In the ``powerup`` bench at tt the
-       follower sink's filtered gate ``vfsf`` is at 0.053 V and ``nsink`` at 1.03 V, both still
-       rising, at 450 us; ``out`` stays at 1.54 V and the slow gain reads 0.009 mV/fC.
+     - The channel is dead for more than 450 us after power-up. In the ``powerup`` bench at tt
+       ``vfsf`` is at 0.053 V and ``nsink`` at 1.03 V at 450 us, and the slow gain reads
+       0.009 mV/fC.
      - blocking (function)
-     - Not fixed yet. The bias filters need a start-up path that does not wait for their RC, and
-       Rf a reset switch, so that ``amp`` starts at its operating point.
-     - ``powerup`` bench, row ``powerup_function`` (pending, 0 hits at every corner).
+     - A power-on reset pad ``por_n`` closes a bypass across each bias filter (cell ``pbias``) and
+       a reset switch across Cf and Rf. Released at 50 us, ``start`` at 200 us.
+     - ``powerup`` bench at every corner and at 0.05 and 0.5 nA: rows ``powerup_function``,
+       ``powerup_slow_gain``, ``powerup_slow_peaking``, ``powerup_trim`` (a second calibration
+       gives the same code), ``powerup_bias`` and ``powerup_baseline`` (against the deck's own
+       settled operating point).
    * - D2
      - With the supply at 0 V the ideal leakage source drove ``in`` to 16 to 17 V.
      - bench realism
-     - The detector's leakage is a current proportional to the supply, as the strip's bias is.
-     - ``powerup`` bench at tt: every saved node (``in``, ``amp``, ``vgrf``, ``out`` and the three
-       filtered bias lines) stays between 0 V and the supply through the ramp.
+     - The leakage is proportional to the supply, and the bench currents start at half the
+       supply.
+     - Row ``powerup_rails``: every saved node within 0.5 V of the rails.
    * - D3
      - ngspice's sources are noiseless, so the leakage's shot noise was missing from the ENC and
        from the calibration noise.
      - ENC reads low
      - The detector model adds 2 q I_leak from a resistor of 2kT/(q I_leak) in its own loop,
-       copied into ``det`` by a unit CCCS. The ENC at tt went from 169 to 172.5 e-.
+       copied into ``det`` by a unit CCCS.
      - ``detector`` bench, row ``detector_shot_noise`` (within 2% at 0.05 and 0.5 nA, every
        corner).
    * - D4
      - Rf's resistance falls tenfold at 0.5 nA, so the slow gain drops up to 17% and the slow
        peak shortens.
      - risk (slow gain)
-     - Not fixed yet: the tt gain is to be centred near 21.5 mV/fC.
-     - The ``baseline`` bench prints ``slow_gain_high_mv_fc``; rows at 0.5 nA come with the
-       corner step.
+     - R2 raised from 27 to 33 units of R1: 22.1 mV/fC at tt, 16.2 mV/fC at ss_cold with 0.5 nA
+       (``baseline``, extracted).
+     - Rows ``slow_gain_high_leakage`` and ``slow_peaking_high_leakage`` at every corner.
    * - D5
-     - The offsets were taken against the mean of ``fast`` instead of ``vref``, so the fast
-       shaper's own offset was counted after the trim, which removes it, and left out before.
+     - The offsets were taken against the mean of ``fast``, and the residual at nominal was
+       -2.7 LSB.
      - figure mixes two things
-     - ``raw_fc`` and ``residual_fc`` are trip points against ``vref``. The systematic part of
-       the residual is not removed yet (``calib`` at tt: residual -2.69 mV, raw 1.99 mV, fast
-       baseline 1.59 mV above ``vref``).
-     - ``test_calib_offsets_are_taken_against_vref`` with offsets of either sign and a fast
-       baseline 2 mV off ``vref``; rows ``residual_offset`` and ``raw_offset``.
+     - Offsets are trip points against ``vref``. The -2.7 LSB was one draw of the injected noise:
+       without it the residual is 0.012 mV at tt and -0.15 mV at ff_hot (scratch copy of the
+       ``calib`` bench). A half-LSB DAC unit steered by ``cal`` centres the quantisation.
+     - ``test_calib_offsets_are_taken_against_vref``; rows ``residual_offset`` and
+       ``raw_offset``.
    * - D6
      - The planted fault rails the preamplifier, so the baseline run finds no pulse and has no
        value, which is no catch.
      - fault not caught
-     - The fault is aimed at row ``function``, whose hit count is still measured with the
-       preamplifier dead (0 hits at every corner with the fault in CI's faults check, 1 without).
-     - ``[[fault]]`` ``replica_source_to_vss``.
+     - The circuit fault ``mux_select_swapped`` (threshold mux on the wrong polarity of ``cal``)
+       makes the channel fire on noise after the search; the layout fault
+       ``rf_drain_via_missing`` opens Rf's drain.
+     - Faults check of ``signoff run``: row ``function`` and ``lvs`` of ``signoff/preamp.toml``.
    * - D7
-     - The function rows run without noise, so a double trigger on a noisy edge cannot show.
+     - The function rows ran without noise, so a double trigger on a noisy edge could not show.
      - risk (function)
-     - Not fixed yet: the channel bench is to inject the calibration bench's seeded noise.
-     - Not covered yet (corner step).
+     - The channel bench counts hits in a second run with the calibration bench's seeded noise,
+       sized from .noise at ``fast``.
+     - Rows ``function`` and ``function_typical``.
    * - D8
-     - The slow peak's spread over the corners leaves tt only 2.05 to 2.22 us, and conditions
-       inside the specification's box lie outside 1.5 to 2.5 us.
+     - The slow peak's spread leaves little room, and conditions in the box lie outside the
+       window.
      - risk (slow peaking)
-     - Not fixed yet.
-     - Not covered yet: the run over the box comes with the corner step.
+     - The OTA's tail doubled and the tt peak centred at 2.13 us. The box run shows the
+       passives' corners alone span a factor 1.60 against the window's 1.67; no centring fits.
+     - ``make box`` (outside CI), table in the design notes; 14 of 34 cases miss, listed in
+       ``signoff/pending``.
    * - D9
-     - The input device makes only 41% of the slow output noise at ff_hot.
+     - The input device made only 41% of the slow output noise at ff_hot.
      - ENC margin
-     - Not fixed yet.
-     - ``noise`` bench, rows ``enc`` and ``enc_typical`` (172.5 e- at tt).
+     - Longer filter pass devices and a filter on the cascode gate. The input device and Rf now
+       make 58%, 61% and 54% at tt, ss_cold and ff_hot; ENC 164.8 e- at tt (schematic).
+     - ``make budget`` (table in the design notes); rows ``enc`` and ``enc_typical`` (stretch,
+       not met).
    * - D10
-     - The fast shaper peaks at 0.385 us instead of 0.3 us at tt.
+     - The fast shaper peaked at 0.385 us instead of 0.3 us at tt.
      - off target
-     - Not fixed yet.
-     - ``channel`` bench prints ``fast_peak_us``; a row comes with the corner step.
+     - The fast shaper's resistor unit shortened from 15.11 to 10.2 um.
+     - Row ``fast_peaking`` (0.27 to 0.33 us at tt).
    * - D11
-     - This table named a planted fault ``rf_well_to_vss`` that did not exist, and the power-up
-       note blamed ``vgrf``.
+     - The review table named a fault that did not exist, and the power-up note blamed ``vgrf``.
      - documents wrong
-     - Rows R2 and R3 name the fault that exists, and the power-up note was written again from
-       a ``powerup`` run with the bias lines saved.
+     - Rows and notes were written again from runs.
      - This table and the design notes.
    * - D12
      - Every step of the search that trips the comparator pulses ``hit``.
      - minor
-     - Not fixed yet. Gating ``hit`` with ``cal`` through a kit cell was tried and taken out: it
-       made a hit as ``cal`` fell, before the comparator had settled against ``vth``.
-     - Not covered yet; see the design notes.
+     - ``hit`` is an and3b of ``disc``, ``mute`` inverted and ``l_por_n``; the logic holds
+       ``mute`` from ``cal`` until four cycles after it.
+     - ``powerup`` bench: hits counted from the end of the first search, through the second
+       search and the deposit (row ``powerup_function``, one hit).
    * - D13
-     - A start-up bypass keyed to reset would stay closed in the static benches, which hold reset.
+     - A start-up bypass keyed to reset would stay closed in the static benches.
      - ENC reads high
-     - No bypass exists yet. The one that comes with D1 must be open in the static benches.
-     - Not covered yet (with D1).
+     - The bypass is keyed to ``por_n``, which the static benches hold high.
+     - ``noise`` bench.
+
+Review of the power-on reset and the drawn core
+-----------------------------------------------
+
+The power-on reset, the split of the preamplifier into ``preamp`` and ``pbias``, the hit mute and
+the half-LSB unit were then read against the specification by a reviewer who had no part in
+them, with runs of their own (powerup at ss_cold and ff_hot at both leakages, the preamplifier's
+loop with the reset switch closed, the switch devices alone at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss_cold the regular-Vt bypass gates were nearly off at 1.1 V: ``nsink`` was 85 mV short
+       at ``start``, the trim read 17 against 16, and the slow gain at 0.5 nA 14.0 mV/fC.
+     - blocking (slow gain)
+     - lvt bypass gates.
+     - Rows ``powerup_bias`` and ``powerup_slow_gain`` at 0.05 and 0.5 nA.
+   * - P2
+     - ``por_n`` released with the supply at 0.8 V leaves the channel dead at ss_cold.
+     - risk
+     - The README states that ``por_n`` must stay low for at least 40 us after the supply is
+       within its range. No on-chip supply detector.
+     - ``powerup`` bench at the stated sequence. A short ``por_n`` is not a row.
+   * - P3
+     - With the reset switch closed the preamplifier's loop has 16 to 35 degrees of margin.
+     - risk
+     - No fix. The switch is closed only during power-on reset, and no ringing shows in the
+       power-up runs.
+     - ``powerup`` bench at every corner; no row holds the closed-switch margin.
+   * - P4
+     - The reset switch's lvt PMOS leaked 9.4 pA around Rf at ff_hot.
+     - minor
+     - Regular-Vt PMOS.
+     - Schematic and layout of ``preamp``; not rerun alone.
+   * - P5
+     - ``hit`` pulsed during power-on reset, when the logic's reset clears ``mute``.
+     - minor
+     - ``l_por_n`` on the hit gate.
+     - ``powerup`` bench.
+   * - P6
+     - The drawn cells' schematics carry no estimated wire loads, so ``--schematic`` runs leave
+       them out.
+     - minor
+     - No fix: LVS compares the schematic with the layout, and every sign-off bench simulates the
+       extraction. The noise budget says so.
+     - Design notes, noise budget.
+   * - P7
+     - The channel bench took over 5 min at ss_cold.
+     - risk (CI time)
+     - Noise held for 50 ns instead of 10 ns; the quiet run's source sets no time points.
+     - The time that ``.ci/run`` prints.

@@ -4,10 +4,13 @@
 // bit is set, left to settle for four cycles, and kept when the majority of
 // seven synchronised discriminator samples reads low (trip point still above
 // the baseline). Then cal falls, done rises, and the code holds until reset.
+// mute covers the search and the few cycles the comparator needs to leave the
+// calibration threshold, so that no search step reaches the hit output.
 module calib #(
     parameter int BITS = 5,
     parameter int SETTLE = 4,
-    parameter int VOTES = 7
+    parameter int VOTES = 7,
+    parameter int HOLD = 4
 ) (
     input  logic            clk,
     input  logic            rst_n,
@@ -15,7 +18,8 @@ module calib #(
     input  logic            disc,
     output logic [BITS-1:0] trim,
     output logic            cal,
-    output logic            done
+    output logic            done,
+    output logic            mute
 );
 
     localparam int BIT_W = $clog2(BITS);
@@ -32,6 +36,7 @@ module calib #(
     logic [1:0]          disc_sync;
     logic [1:0]          start_sync;
     logic                start_seen;
+    logic [HOLD-1:0]     cal_history;
 
     // synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -45,6 +50,17 @@ module calib #(
     end
 
     assign start_seen = start_sync[1];
+
+    // hit mute
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal_history <= '0;
+            mute        <= 1'b0;
+        end else begin
+            cal_history <= {cal_history[HOLD-2:0], cal};
+            mute        <= cal | (|cal_history) | (state == IDLE && start_seen);
+        end
+    end
 
     // search
     always_ff @(posedge clk or negedge rst_n) begin

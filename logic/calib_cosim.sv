@@ -1,12 +1,13 @@
 // d_cosim wrapper: vlnggen reorders ports, so one vector each way.
 module calib_cosim (
     input  logic [3:0] inputs,
-    output logic [6:0] outputs
+    output logic [7:0] outputs
 );
 
     logic [4:0] trim;
     logic       cal;
     logic       done;
+    logic       mute;
 
     calib calib (
         .clk  (inputs[0]),
@@ -15,9 +16,10 @@ module calib_cosim (
         .disc (inputs[3]),
         .trim (trim),
         .cal  (cal),
-        .done (done)
+        .done (done),
+        .mute (mute)
     );
 
-    assign outputs = {done, cal, trim};
+    assign outputs = {mute, done, cal, trim};
 
 endmodule

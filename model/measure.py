@@ -16,14 +16,14 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, fewest=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows")
+    if len(lines) < fewest + 1:
+        raise MeasureError(f"{path}: fewer than {fewest} rows")
     names = lines[0]
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
@@ -144,8 +144,8 @@ def code(data, vdd, when):
     return sum(1 << bit for bit, high in enumerate(bits) if high)
 
 
-def channel(folder, vdd, name="channel.dat"):
-    data = read_wrdata(os.path.join(folder, name))
+def channel(folder, vdd):
+    data = read_wrdata(os.path.join(folder, "channel.dat"))
     time = column(data, "time")
     start, charge = deposit(time, column(data, "i(vqsense)"))
     femtocoulombs = charge * 1e15
@@ -155,17 +155,77 @@ def channel(folder, vdd, name="channel.dat"):
         figures[f"{name}_gain_mv_fc"] = amplitude * 1e3 / femtocoulombs
         figures[f"{name}_peak_us"] = peak * 1e6
         figures[f"{name}_baseline_v"] = baseline
+    # Hits count from halfway between the end of the search and the deposit, where the output
+    # must be low: one stuck high then counts none, instead of one edge as the mute releases.
     done = first_crossing(time, column(data, "v(done)"), vdd / 2, True, 0.0)
-    figures["hits"] = rising_edges(time, column(data, "v(hit)"), 0.3 * vdd, 0.7 * vdd, after=done)
-    figures["trim_code"] = code(data, vdd, start)
-    # idle: after calibration, before the deposit
     idle_start = done + 0.5 * (start - done)
+    figures["quiet_hits"] = rising_edges(time, column(data, "v(hit)"), 0.3 * vdd, 0.7 * vdd, after=idle_start)
+    figures["trim_code"] = code(data, vdd, start)
+    noisy = read_wrdata(os.path.join(folder, "channel_noisy.dat"))
+    noisy_time = column(noisy, "time")
+    figures["hits"] = rising_edges(noisy_time, column(noisy, "v(hit)"), 0.3 * vdd, 0.7 * vdd, after=idle_start)
+    figures["noisy_trim_code"] = code(noisy, vdd, start)
     figures["power_mw"] = -vdd * mean_over(time, column(data, "i(vdd)"), idle_start, start) * 1e3
     return figures
 
 
 def powerup(folder, vdd):
-    return channel(folder, vdd, "powerup.dat")
+    """Two calibrations after a supply ramp, the second with the logic alone reset, then a deposit."""
+    data = read_wrdata(os.path.join(folder, "powerup.dat"))
+    time = column(data, "time")
+    start, charge = deposit(time, column(data, "i(vqsense)"))
+    figures = {}
+    baseline, amplitude, peak = pulse(time, column(data, "v(slow)"), start, 8e-6)
+    figures["slow_gain_mv_fc"] = amplitude * 1e3 / (charge * 1e15)
+    figures["slow_peak_us"] = peak * 1e6
+
+    done = column(data, "v(done)")
+    first_done = first_crossing(time, done, vdd / 2, True, 0.0)
+    logic_reset = first_crossing(time, done, vdd / 2, False, first_done)
+    second_done = first_crossing(time, done, vdd / 2, True, logic_reset)
+    if not second_done < start:
+        raise MeasureError("the deposit comes before the second calibration is done")
+    # From 5 us after the first search, once the mute has released and the output must be low,
+    # so that a step of the second search reaching hit counts, and an output stuck high counts none.
+    figures["hits"] = rising_edges(time, column(data, "v(hit)"), 0.3 * vdd, 0.7 * vdd, after=first_done + 5e-6)
+    first_code = code(data, vdd, 0.5 * (first_done + logic_reset))
+    second_code = code(data, vdd, start)
+    figures["trim_code"] = first_code
+    figures["second_code"] = second_code
+    figures["code_change"] = abs(second_code - first_code)
+
+    # fast baseline against vref over the microsecond before each start pulse
+    starts = column(data, "v(start)")
+    first_start = first_crossing(time, starts, vdd / 2, True, 0.0)
+    second_start = first_crossing(time, starts, vdd / 2, True, logic_reset)
+    offset = column(data, "v(fast)") - column(data, "v(vref)")
+    at_first = mean_over(time, offset, first_start - 1e-6, first_start)
+    at_second = mean_over(time, offset, second_start - 1e-6, second_start)
+    figures["fast_baseline_start_mv"] = at_first * 1e3
+    figures["fast_baseline_drift_mv"] = abs(at_second - at_first) * 1e3
+
+    # bias lines and amp at the first start against the settled operating point
+    settled = read_wrdata(os.path.join(folder, "powerup_op.dat"), fewest=1)
+    levels = read_wrdata(os.path.join(folder, "powerup_levels.dat"))
+    level_time = column(levels, "time")
+    def error(name):
+        return abs(value_at(level_time, column(levels, name), first_start) - float(column(settled, name)[0]))
+
+    figures["bias_error_mv"] = 1e3 * max(error(name) for name in ("v(xch.amp)", "v(xch.nsink)", "v(xch.vbpf)", "v(xch.vcn)"))
+    # The follower sink's gate filter is gigaohms at ss_cold, so its settled level is set by leakage
+    # over seconds; it is printed, not held.
+    figures["vfsf_error_mv"] = 1e3 * error("v(xch.vfsf)")
+    settled_offset = float(column(settled, "v(fast)")[0] - column(settled, "v(vref)")[0])
+    figures["fast_baseline_error_mv"] = abs(at_first - settled_offset) * 1e3
+
+    # how far any saved node leaves the rails during the run
+    supply = column(levels, "v(vdd)")
+    excursion = 0.0
+    for name, values in levels.items():
+        if name not in ("time", "v(vdd)"):
+            excursion = max(excursion, float(np.max(values - supply)), float(np.max(-values)))
+    figures["rail_excursion_v"] = excursion
+    return figures
 
 
 def present(amplitude, charge):
@@ -177,11 +237,110 @@ def noise(folder, vdd):
     pulse_data = read_wrdata(os.path.join(folder, "noise_pulse.dat"))
     time = column(pulse_data, "time")
     start, charge = deposit(time, column(pulse_data, "i(vqsense)"))
-    _, amplitude, _ = pulse(time, column(pulse_data, "v(slow)"), start, 8e-6)
+    _, amplitude, peak = pulse(time, column(pulse_data, "v(slow)"), start, 8e-6)
     present(amplitude, charge)
     spectrum = read_wrdata(os.path.join(folder, "noise_spectrum.dat"))
     volts_per_electron = amplitude / (charge / ELECTRON)
-    return {"enc_e": enc(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"), volts_per_electron)}
+    return {
+        "enc_e": enc(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"), volts_per_electron),
+        "slow_gain_mv_fc": amplitude * 1e3 / (charge * 1e15),
+        "slow_peak_us": peak * 1e6,
+    }
+
+
+# groups of the noise budget: a device belongs to the first group whose pattern its name contains
+BUDGET_GROUPS = (
+    ("input", ".xpre.xm1."),
+    ("rf", ".xpre.xrf."),
+    ("folding_sinks", ".xpre.xmns", ".xpre.xrns"),
+    ("preamp_other", ".xpre."),
+    ("preamp_bias", ".xpbias."),
+    ("replica", ".xrf."),
+    ("slow_shaper", ".xslow."),
+    ("leakage_shot", "rshot"),
+)
+NOISE_SOURCES = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+RESISTOR_SOURCES = ("_thermal", "_1overf")
+BOLTZMANN = 1.380649e-23
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file with one plot."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[first:first + count]]
+    words = " ".join(lines[values_at:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} values for {points} points of {count} vectors")
+    try:
+        table = np.array([float(word) for word in words]).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from None
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def device_noise(vectors, prefix):
+    """Each device's output noise under a vector prefix, its own noise sources left out.
+
+    ngspice names a transistor's entry PREFIX.m.NAME and its sources PREFIX.m.NAME.SOURCE, and a
+    resistor's PREFIX_r.NAME with its sources PREFIX_r.NAME_thermal and _1overf.
+    """
+    found = {}
+    for name, values in vectors.items():
+        bare = name[2:-1] if name.startswith(("v(", "i(")) else name
+        if bare.startswith(prefix + "."):
+            device = bare[len(prefix) + 1:]
+            if device.rsplit(".", 1)[-1] in NOISE_SOURCES:
+                continue
+        elif bare.startswith(prefix + "_"):
+            device = bare[len(prefix) + 1:]
+            if device.endswith(RESISTOR_SOURCES):
+                continue
+        else:
+            continue
+        found[device] = values
+    if not found:
+        raise MeasureError(f"no device noise under {prefix}")
+    return found
+
+
+def budget(folder, vdd):
+    """Share of the slow output's noise power by block, and Rf's noise against 2 q (I_F + I_R)."""
+    totals = {device: float(values[0]) for device, values in
+              device_noise(read_raw(os.path.join(folder, "noise_devices.raw")), "onoise_total").items()}
+    power = sum(value ** 2 for value in totals.values())
+    shares = dict.fromkeys([group[0] for group in BUDGET_GROUPS] + ["other"], 0.0)
+    for device, value in totals.items():
+        group = next((entry[0] for entry in BUDGET_GROUPS if any(p in "." + device for p in entry[1:])), "other")
+        shares[group] += value ** 2 / power
+    figures = {f"share_{group}_pct": 100 * share for group, share in shares.items()}
+
+    spectra = read_raw(os.path.join(folder, "noise_device_spectra.raw"))
+    frequency = column(spectra, "frequency")
+    transimpedance = column(spectra, "onoise_spectrum") / column(spectra, "inoise_spectrum")
+    rf = [values for device, values in device_noise(spectra, "onoise").items() if ".xpre.xrf." in "." + device]
+    if len(rf) != 1:
+        raise MeasureError(f"{len(rf)} devices match Rf")
+    current_noise = rf[0] / transimpedance
+    levels = read_wrdata(os.path.join(folder, "noise_levels.dat"), fewest=1)
+    leakage = float(os.environ["SIGNOFF_ILEAK"].replace("n", "e-9"))
+    thermal = BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15) / ELECTRON
+    vds = float(column(levels, "v(in)")[0] - column(levels, "v(xch.amp)")[0])
+    shot = 2 * ELECTRON * leakage / math.tanh(vds / (2 * thermal))
+    figures["rf_vds_mv"] = vds * 1e3
+    for hertz in (20e3, 80e3, 300e3):
+        density = float(np.interp(math.log(hertz), np.log(frequency), current_noise))
+        figures[f"rf_noise_{hertz / 1e3:.0f}k_over_shot"] = density ** 2 / shot
+    return figures
 
 
 def baseline(folder, vdd):
@@ -192,12 +351,17 @@ def baseline(folder, vdd):
         raise MeasureError(f"{len(found)} deposits where two were expected")
     figures, levels = {}, []
     for label, (start, charge) in zip(("low", "high"), found):
-        base, amplitude, _ = pulse(time, column(data, "v(slow)"), start, 8e-6)
+        base, amplitude, peak = pulse(time, column(data, "v(slow)"), start, 8e-6)
         present(amplitude, charge)
         levels.append(base)
         figures[f"slow_gain_{label}_mv_fc"] = amplitude * 1e3 / (charge * 1e15)
-        for node, name in (("in", "v(in)"), ("amp", "v(xch.amp)"), ("out", "v(xch.out)")):
-            figures[f"{node}_{label}_v"] = value_at(time, column(data, name), start)
+        figures[f"slow_peak_{label}_us"] = peak * 1e6
+        level = {node: value_at(time, column(data, f"v({node})"), start) for node in ("in", "xch.amp", "xch.out", "xch.vgrf")}
+        for node in ("in", "xch.amp", "xch.out"):
+            figures[f"{node.removeprefix('xch.')}_{label}_v"] = level[node]
+        # Rf carries the leakage at these levels, drain on `in`, source on `amp`
+        figures[f"rf_vds_{label}_mv"] = (level["in"] - level["xch.amp"]) * 1e3
+        figures[f"rf_vgs_{label}_v"] = level["xch.vgrf"] - level["xch.amp"]
     # a magnitude: a fall of the baseline counts as much as a rise
     figures["slow_shift_mv"] = abs(levels[1] - levels[0]) * 1e3
     return figures
@@ -280,7 +444,7 @@ def main(argv):
     return 0
 
 
-BENCHES = {"channel": channel, "noise": noise, "baseline": baseline, "calib": calib, "powerup": powerup}
+BENCHES = {"channel": channel, "noise": noise, "budget": budget, "baseline": baseline, "calib": calib, "powerup": powerup}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -147,8 +147,16 @@ def channel_waveforms(slow_gain, fast_gain, hit_pulses=1):
     return columns
 
 
+def write_channel(folder, quiet_hits=1, noisy_hits=1):
+    """The channel bench writes a quiet run and a run with noise."""
+    quiet = channel_waveforms(21.5, 30.0, hit_pulses=quiet_hits)
+    write(folder / "channel.dat", quiet)
+    noisy = channel_waveforms(21.5, 30.0, hit_pulses=noisy_hits)
+    write(folder / "channel_noisy.dat", {name: noisy[name] for name in noisy if name not in ("v(slow)", "i(vdd)")})
+
+
 def test_channel_figures(tmp_path):
-    write(tmp_path / "channel.dat", channel_waveforms(21.5, 30.0))
+    write_channel(tmp_path)
     figures = measure.channel(str(tmp_path), VDD)
     assert figures["slow_gain_mv_fc"] == pytest.approx(21.5, rel=1e-2)
     assert figures["fast_gain_mv_fc"] == pytest.approx(30.0, rel=1e-2)
@@ -161,9 +169,35 @@ def test_channel_figures(tmp_path):
     assert figures["power_mw"] == pytest.approx(0.36, rel=1e-6)
 
 
-def test_channel_counts_a_double_hit(tmp_path):
-    write(tmp_path / "channel.dat", channel_waveforms(21.5, 30.0, hit_pulses=2))
-    assert measure.channel(str(tmp_path), VDD)["hits"] == 2
+@pytest.mark.parametrize("quiet_hits, noisy_hits", [(1, 2), (2, 1)])
+def test_channel_counts_hits_in_the_noisy_run(tmp_path, quiet_hits, noisy_hits):
+    write_channel(tmp_path, quiet_hits, noisy_hits)
+    figures = measure.channel(str(tmp_path), VDD)
+    assert figures["hits"] == noisy_hits
+    assert figures["quiet_hits"] == quiet_hits
+
+
+def test_channel_output_stuck_high_counts_no_hit(tmp_path):
+    write_channel(tmp_path)
+    noisy = channel_waveforms(21.5, 30.0)
+    noisy["v(hit)"] = np.where(noisy["time"] > 36e-6, VDD, 0.0)
+    write(tmp_path / "channel_noisy.dat", {name: noisy[name] for name in noisy if name not in ("v(slow)", "i(vdd)")})
+    assert measure.channel(str(tmp_path), VDD)["hits"] == 0
+
+
+def test_powerup_output_stuck_high_counts_no_hit(tmp_path):
+    columns, levels = powerup_waveforms()
+    columns["v(hit)"] = np.where(columns["time"] > 226e-6, VDD, 0.0)
+    write(tmp_path / "powerup.dat", columns)
+    write(tmp_path / "powerup_levels.dat", levels)
+    write_powerup_op(tmp_path)
+    assert measure.powerup(str(tmp_path), VDD)["hits"] == 0
+
+
+def test_channel_without_the_noisy_run_fails(tmp_path):
+    write(tmp_path / "channel.dat", channel_waveforms(21.5, 30.0))
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.channel(str(tmp_path), VDD)
 
 
 def baseline_waveforms(shift):
@@ -178,6 +212,7 @@ def baseline_waveforms(shift):
         "v(in)": np.full_like(time, 1.2),
         "v(xch.amp)": np.where(time > 40e-6, 1.12, 1.18),
         "v(xch.out)": np.full_like(time, 0.75),
+        "v(xch.vgrf)": np.where(time > 40e-6, 1.40, 1.38),
     }
 
 
@@ -188,6 +223,10 @@ def test_baseline_shift_is_a_magnitude(tmp_path, shift):
     assert figures["slow_shift_mv"] == pytest.approx(30.0, rel=1e-3)
     assert figures["amp_low_v"] == pytest.approx(1.18)
     assert figures["amp_high_v"] == pytest.approx(1.12)
+    assert figures["rf_vds_low_mv"] == pytest.approx(20.0)
+    assert figures["rf_vds_high_mv"] == pytest.approx(80.0)
+    assert figures["rf_vgs_high_v"] == pytest.approx(0.28)
+    assert figures["slow_peak_high_us"] == pytest.approx(2.0, rel=1e-2)
 
 
 def test_baseline_without_the_second_pulse_fails(tmp_path):
@@ -237,6 +276,141 @@ def test_calib_without_a_finished_search_fails(tmp_path):
         measure.calib(str(tmp_path), VDD)
 
 
+def powerup_waveforms(first_code=13, second_code=13, drift_mv=0.1, hits=1, excursion=0.0):
+    """Two calibrations, the logic reset between them, then a deposit at 290 us."""
+    time = grid(310e-6, 20e-9, 290e-6)
+    charge = 2.635e-15
+    columns = {"time": time}
+    columns["v(slow)"] = 0.65 + cr_rc(time, 290e-6, 2e-6, 22e-3 * charge * 1e15)
+    columns["v(fast)"] = 0.652 + np.where(time > 230e-6, drift_mv * 1e-3, 0.0)
+    columns["v(vref)"] = np.full_like(time, 0.65)
+    columns["v(start)"] = np.where(((time > 200e-6) & (time < 201e-6)) | ((time > 244e-6) & (time < 245e-6)), VDD, 0.0)
+    hit = np.zeros_like(time)
+    hit[(time > 210e-6) & (time < 211e-6)] = VDD  # during the search, muted in the circuit but counted here
+    for k in range(hits):
+        hit[(time > 290.1e-6 + k * 2e-6) & (time < 290.5e-6 + k * 2e-6)] = VDD
+    columns["v(hit)"] = hit
+    columns["v(done)"] = np.where(((time > 225e-6) & (time < 240e-6)) | (time > 270e-6), VDD, 0.0)
+    for bit in range(5):
+        level = np.where(time < 240e-6, (first_code >> bit) & 1, (second_code >> bit) & 1)
+        columns[f"v(l_trim{bit})"] = level * VDD
+    columns["i(vdd)"] = np.full_like(time, -0.25e-3)
+    columns["i(vqsense)"] = current_pulse(time, 290e-6, charge)
+    levels = {"time": time, "v(vdd)": np.minimum(time / 10e-6, 1) * VDD}
+    levels["v(in)"] = 0.72 * levels["v(vdd)"] + np.where((time > 1e-6) & (time < 2e-6), excursion, 0.0)
+    levels["v(xch.amp)"] = 0.70 * levels["v(vdd)"]
+    for name, level in (("nsink", 1.05), ("vbpf", 0.80), ("vcn", 1.27), ("vfsf", 0.65)):
+        levels[f"v(xch.{name})"] = np.minimum(time / 10e-6, 1) * level
+    return columns, levels
+
+
+def write_powerup(folder, nsink_error=0.0, **change):
+    columns, levels = powerup_waveforms(**change)
+    write(folder / "powerup.dat", columns)
+    write(folder / "powerup_levels.dat", levels)
+    write_powerup_op(folder, nsink_error)
+
+
+def write_powerup_op(folder, nsink_error=0.0):
+    settled = {"v(xch.amp)": [0.70 * VDD], "v(xch.nsink)": [1.05 + nsink_error], "v(xch.vbpf)": [0.80],
+               "v(xch.vcn)": [1.27], "v(xch.vfsf)": [0.65], "v(fast)": [0.6521], "v(vref)": [0.65]}
+    write(folder / "powerup_op.dat", settled)
+
+
+def test_powerup_figures(tmp_path):
+    write_powerup(tmp_path)
+    figures = measure.powerup(str(tmp_path), VDD)
+    assert figures["hits"] == 1
+    assert figures["slow_gain_mv_fc"] == pytest.approx(22.0, rel=1e-2)
+    assert figures["slow_peak_us"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["code_change"] == 0
+    assert figures["fast_baseline_start_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["fast_baseline_drift_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["rail_excursion_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["bias_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["fast_baseline_error_mv"] == pytest.approx(0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("error", [0.012, -0.012])
+def test_powerup_bias_error_is_a_magnitude(tmp_path, error):
+    write_powerup(tmp_path, nsink_error=error)
+    assert measure.powerup(str(tmp_path), VDD)["bias_error_mv"] == pytest.approx(12.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(12, 14), (14, 12)])
+def test_powerup_code_change_is_a_magnitude(tmp_path, first, second):
+    write_powerup(tmp_path, first_code=first, second_code=second)
+    assert measure.powerup(str(tmp_path), VDD)["code_change"] == 2
+
+
+@pytest.mark.parametrize("excursion", [0.7, -0.7 - 0.72 * VDD])
+def test_powerup_sees_a_node_outside_either_rail(tmp_path, excursion):
+    write_powerup(tmp_path, excursion=excursion)
+    assert measure.powerup(str(tmp_path), VDD)["rail_excursion_v"] > 0.5
+
+
+def test_powerup_counts_hits_after_the_first_calibration(tmp_path):
+    write_powerup(tmp_path, hits=2)
+    assert measure.powerup(str(tmp_path), VDD)["hits"] == 2
+
+
+def test_powerup_counts_a_hit_during_the_second_search(tmp_path):
+    columns, levels = powerup_waveforms()
+    columns["v(hit)"][(columns["time"] > 250e-6) & (columns["time"] < 251e-6)] = VDD
+    write(tmp_path / "powerup.dat", columns)
+    write(tmp_path / "powerup_levels.dat", levels)
+    write_powerup_op(tmp_path)
+    assert measure.powerup(str(tmp_path), VDD)["hits"] == 2
+
+
+def raw_text(names, rows):
+    lines = ["Title: test", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_budget_shares_by_block(tmp_path, monkeypatch):
+    names = ["v(onoise_total)", "onoise_total.m.xch.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt",
+             "onoise_total.m.xch.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf",
+             "onoise_total.m.xch.xpre.xrf.msky130_fd_pr__nfet_01v8_lvt",
+             "onoise_total.m.xch.xslow.xtail.msky130_fd_pr__nfet_01v8",
+             "onoise_total_r.xch.xslow.xr1_0.x0.rbody", "onoise_total_r.xch.xslow.xr1_0.x0.rbody_thermal",
+             "onoise_total_rshot", "onoise_total_rshot_thermal"]
+    (tmp_path / "noise_devices.raw").write_text(raw_text(names, [[6.0, 4.0, 1.0, 2.0, 1.0, 2.0, 2.0, 1.0, 1.0]]))
+    frequency = np.array([1e3, 1e4, 1e5, 1e6])
+    gain = 2.0e6
+    rf_current = np.sqrt(2 * measure.ELECTRON * 0.05e-9)
+    spectra = ["frequency", "inoise_spectrum", "onoise_spectrum",
+               "onoise.m.xch.xpre.xrf.msky130_fd_pr__nfet_01v8_lvt",
+               "onoise.m.xch.xpre.xrf.msky130_fd_pr__nfet_01v8_lvt.id"]
+    rows = [[f, 1e-13, 1e-13 * gain, rf_current * gain, rf_current * gain] for f in frequency]
+    (tmp_path / "noise_device_spectra.raw").write_text(raw_text(spectra, rows))
+    write(tmp_path / "noise_levels.dat", {"v(in)": [1.30], "v(xch.amp)": [1.20], "v(xch.vgrf)": [1.45]})
+    monkeypatch.setenv("SIGNOFF_ILEAK", "0.05n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    figures = measure.budget(str(tmp_path), VDD)
+    assert figures["share_input_pct"] == pytest.approx(100 * 16 / 26)
+    assert figures["share_rf_pct"] == pytest.approx(100 * 4 / 26)
+    assert figures["share_slow_shaper_pct"] == pytest.approx(100 * 5 / 26)
+    assert figures["share_leakage_shot_pct"] == pytest.approx(100 * 1 / 26)
+    assert figures["rf_vds_mv"] == pytest.approx(100.0)
+    # a device making exactly 2 q I_D reads tanh(V_DS / 2 U_T) of 2 q (I_F + I_R)
+    thermal = 1.380649e-23 * 300.15 / measure.ELECTRON
+    assert figures["rf_noise_80k_over_shot"] == pytest.approx(math.tanh(0.1 / (2 * thermal)), rel=1e-3)
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    text = raw_text(["v(onoise_total)", "onoise_total.r1"], [[1.0, 1.0]])
+    (tmp_path / "cut.raw").write_text(text.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "cut.raw"))
+
+
 # broken input
 
 def test_missing_file_fails(tmp_path):
@@ -258,7 +432,7 @@ def test_cli_fails_on_missing_output(tmp_path, monkeypatch, capsys):
 
 
 def test_cli_prints_figures(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "channel.dat", channel_waveforms(21.5, 30.0))
+    write_channel(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert measure.main(["measure.py", "channel"]) == 0

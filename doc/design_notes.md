@@ -26,44 +26,95 @@ pfet_01v8_lvt, which puts `in` near 1.30 V at tt (`baseline` bench).
 
 ## Power-up: the bias filters, not vgrf
 
-The `powerup` bench ramps the supply and the bench currents from zero in 10 us and holds reset
-for 400 us. A first note put the dead preamplifier down to `vgrf`, charged by the replica's 1 nA.
-The bench was run again at tt with the bias lines saved, and that is not the cause: `vgrf` is at
-1.48 V, its settled level, from 100 us on. The filtered bias lines are. Their pass devices
-(pfet_01v8_lvt 0.42/20, gate at vss) sit in subthreshold while the lines are low, so they charge
-the filter capacitors in milliseconds. At 450 us the follower sink's gate `vfsf` was at 0.053 V
-and `nsink` at 1.03 V, both still rising, `out` stayed at 1.54 V, and the deposit gave
-0.009 mV/fC at `slow` and no hit. The row `powerup_function` is pending. The fix is a start-up
-path that charges the filters without waiting for their RC, and a reset switch across Rf so that
-`amp` does not have to slew down from a rail on Rf's 50 pA; neither is built yet.
+A first `powerup` run (supply and bench currents ramped from zero in 10 us, reset held for
+400 us) left the channel dead at every corner. A first note blamed `vgrf`, charged by the
+replica's 1 nA, but with the bias lines saved the cause was clear: `vgrf` settles by 100 us,
+while the filtered bias lines do not. Their pass devices (pfet_01v8_lvt 0.42/20, gate at vss) sit
+in subthreshold while the lines are low, so they charge the filter capacitors in milliseconds.
+At 450 us the follower sink's gate `vfsf` was at 0.053 V and `nsink` at 1.03 V, `out` stayed at
+1.54 V, and the deposit gave 0.009 mV/fC at `slow`.
+
+The fix has two parts, both held closed by a new power-on reset pad `por_n`, which is separate
+from the logic's `rst_n`:
+
+- The bias reference and its filters are now a cell of their own, `pbias`. Each filter has a
+  transmission gate across it that is closed during power-on reset.
+- A minimum transmission gate across Cf and Rf (`in` to `fb`) holds `amp` at `in` during reset,
+  so that `amp` does not have to slew down from a rail on Rf's 50 pA.
+
+We kept `por_n` apart from `rst_n` because the reset switch moves `amp` by Rf's V_DS (17 mV at
+tt), which then settles through Rf for about 100 us. Tying it to the logic reset would disturb
+every calibration that follows a logic reset. The noise benches hold `por_n` high, so .noise sees
+the filters open.
+
+The first bypass gates were regular-Vt 0.42/0.5 pairs. At ss_cold they were nearly off at 1.1 V,
+and `nsink` was still 85 mV short of its level at `start` (200 us). The trim then came out at 17
+against 16 from a settled channel, and the slow gain at 0.5 nA fell to 14.0 mV/fC. The gates are
+now lvt, and the `powerup` bench compares `amp`, `nsink`, `vbpf` and `vcn` at `start` with an
+operating point of the same deck at its final supply (row `powerup_bias`).
+
+The reset switch's PMOS was lvt at first. At ff_hot `in` sits only 0.31 V below its gate, and it
+leaked 9 pA around Rf. It is now regular Vt.
+
+After the release at 50 us, `amp` settles within about 100 us at every corner, and the fast
+baseline at `start` (200 us) is within 0.3 mV of its settled value (row `powerup_baseline`). The
+supply must be within its range for at least 40 us before `por_n` rises, because a release with
+the supply at 0.8 V left the channel dead at ss_cold. The sequence is in the README.
+
+The follower sink's filtered gate `vfsf` sits 10 mV below its operating-point level at ss_cold
+after the release and does not move within the run. Its pass devices are gigaohms there (a
+source at 0.66 V and the gate at vss), so the level is set by junction leakage over seconds. The
+row `powerup_bias` leaves it out, and the bench prints it as `vfsf_error_mv`. At tt and ff_hot
+it is within 1 mV.
 
 In the first version of this bench the leakage was an ideal current that ran from time zero, so
 with the supply at 0 V it drove `in` to 17 V. The detector's leakage is now proportional to the
-supply, as the strip's bias is, and in the run above no saved node left the rails.
+supply, and the bench currents start at half the supply. Row `powerup_rails` holds every saved
+node within 0.5 V of the rails.
 
 ## The first planted fault did not fail its row
 
 Tying Rf's p-well to vss (a slip the plan suggested) left the preamplifier working at tt:
 `amp` fell by 170 mV and the slow baseline still moved by 0.015 mV, well inside the row.
-The fault kept is a replica whose sources and wells are strapped to vss, which leaves Rf
-off so that the leakage rails the preamplifier. The `baseline` bench then finds no test
-pulse and its run is void, which is no catch. The fault is therefore aimed at the `function`
-row: the channel bench still measures its hit count with the preamplifier dead, and reads 0
-at tt (`signoff sim signoff/mastrel.toml channel --corner tt` on a patched copy) and at
-every corner in the faults check of `signoff run`.
+The next fault was a replica whose sources and wells are strapped to vss, which leaves Rf off
+so that the leakage rails the preamplifier. It voided the baseline run, so it was aimed at the
+`function` row, where it read 0 hits at every corner. Once `rfbias` was drawn, the benches
+simulate its extraction and a patch of its schematic no longer reaches them. The circuit fault
+is now in the discriminator, which stays a schematic: the threshold mux takes `cal` with the
+wrong polarity, so after the search the comparator sits at its trip point and fires on the
+channel bench's noise (row `function`). The layout has its own fault: the via from Rf's drain
+to `in` left out of `layout/preamp.tcl`, caught by LVS in `signoff/preamp.toml`.
 
 ## Gating the hit output with cal
 
 The search trips the comparator at every step, and each trip reached `hit`. A first fix
 replaced the hit buffer with an and2b cell, `hit = disc and not cal`. In the `powerup` run at
 tt this made a hit 3 ns after `done` rose: the last vote had left the comparator high, and
-`cal` fell before the comparator had settled against `vth`. That run counted one hit with a
-dead preamplifier. The gate was taken out again. It needs a signal from the logic that stays
-asserted for a few clock cycles after `cal` falls.
+`cal` fell before the comparator had settled against `vth`. The logic now has a `mute` output,
+which rises with `cal` and falls four clock cycles after it, and `hit` is an and3b of `disc`,
+`mute` inverted and `l_por_n`. The last input covers power-on reset, when the logic's own reset
+clears `mute`; without it `hit` pulsed twice during the ss_cold ramp.
 
-The swap also moved the residual offset of the `calib` bench at tt from -2.69 mV (buffer) to
--1.54 mV (and2b_2), with the same seed. Only the load on the comparator's output changed, which
-points at kickback from the output stage into `fast` as the systematic part of the residual.
+## The residual offset at nominal was the noise, not kickback
+
+The `calib` bench at tt gave a residual of -2.69 mV with one hit buffer and -1.54 mV with
+another, and the mean of `fast` followed the comparator's state, which looked like kickback.
+The same bench run without its injected noise (a scratch copy, tt and ff_hot, no mismatch)
+gives 0.012 mV and -0.15 mV, and `fast` in the quiet channel run stays at 2.172 mV above
+`vref` whatever the comparator does. The nominal residual is one draw of the seeded noise
+on a 7-vote majority, and `fast` is high when the comparator is because the noise puts both
+there. There is no systematic part to remove. The half-LSB step steered by `cal` centres the
+quantisation: the search stops with the trip point up to one LSB above the baseline, and one
+DAC unit (half an LSB) on the threshold side during `cal` moves that to plus or minus half.
+
+## Seeded noise sets the time step
+
+The channel bench injects the calibration bench's seeded noise for its hit count. A held value
+every 10 ns forced ngspice to a point every 10 ns, and the channel bench went from 30 s to more
+than 5 min at tt. The hold is now 50 ns, still far above the fast shaper's band, and the sizing
+integrates the fast output's power gain against the hold's sinc^2 spectrum. Noise also moved the
+slow peak's time by 8% on the flat top of the pulse, so gain and peaking come from a quiet run in
+the same deck, whose random source holds zero for 100 us and sets no time points.
 
 ## Leakage shot noise in the detector model
 
@@ -83,3 +134,88 @@ L = 7 (0.73, 1.01 and 1.28 mV at ss_cold, tt and ff_hot). Units of 0.5/8 gave a
 differential nonlinearity of up to 0.79 LSB at the MSB step over mismatch; units of 0.42/16
 bring the worst of 64 seeds to 0.54 LSB. These figures come from block decks of the
 discriminator alone, ramped at 1 mV/us, schematic.
+
+## Noise budget by block
+
+`make budget` runs the `noise` deck at each corner on the schematic (7 pF, 0.05 nA) and splits
+the slow output's noise power by block. In the drawn cells the schematic carries no estimated
+wire loads, because LVS compares it with the layout, so these runs leave out the input's
+121 fF of wiring.
+
+| block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input device | 43.2% | 37.3% | 45.7% |
+| Rf | 14.8% | 24.2% | 8.5% |
+| folding sinks and their resistors | 16.0% | 11.2% | 19.2% |
+| rest of the preamplifier (load, cascode, follower) | 3.2% | 2.6% | 4.0% |
+| preamplifier bias and filters | 6.1% | 3.1% | 7.2% |
+| replica bias | 0.2% | 0.5% | 0.1% |
+| slow shaper | 11.4% | 13.1% | 12.1% |
+| leakage shot noise | 4.5% | 7.5% | 2.6% |
+
+The input device and Rf make 58%, 61% and 54% of the noise. Two changes got there from the
+first landing: each filter pass device became two L = 20 devices in series, and the cascode
+gate got a filter of its own, because its diodes' noise reached the folding node. The ENC at tt
+went from 172.5 to 164.8 e- (`noise` bench, schematic). The folding sinks are the next largest
+part, and their degeneration is held to 0.27 V by the headroom of `fold` at ss_cold. The stretch
+row of 150 e- at tt is not met.
+
+Rf's noise current at 20, 80 and 300 kHz is 1.06 (tt), 0.97 (ss_cold) and 1.12 (ff_hot) times
+2 q (I_F + I_R) at its V_DS of 17, 12 and 22 mV, and flat across the three frequencies. The kit
+gives it shot noise at this bias, not the 1.4 to 1.8 times that the plan allowed for.
+
+## Slow gain and peaking with 0.5 nA
+
+At 0.5 nA Rf's resistance is ten times lower, so the preamplifier's output decays in about 5 us
+at ss_cold, and the slow pulse loses height and peaks early. The slow shaper's R2 went from 27 to
+33 units of R1 (C2 scaled to match), which puts the gain at 22.1 mV/fC at tt and 16.2 mV/fC at
+ss_cold with 0.5 nA (`baseline` bench, extracted core). A pole-zero copy of Rf at the shaper input
+does not fit this channel, because no node there sits at the level of `in`.
+
+The slow shaper's OTA tail went from 11 to 22 uA, so that its bandwidth adds less to the peaking
+over temperature, and the shaper's resistor unit was set so that ss_cold at 0.05 nA (2.42 us) and
+ff_hot at 0.5 nA (1.57 us) leave about equal margin to 2.5 and 1.5 us (`channel` and `powerup`
+benches, extracted core).
+
+## Slow peaking over the box
+
+`make box` runs the channel bench once over the specification's box: ss and ff, 1.62 and 1.98 V,
+-40 and 85 C, the passives at both ends against each (res and cap both high, or both low), 0.05
+and 0.5 nA, plus tt at 1 pF. The drawn cells are extracted, the rest schematic. It took 929 s.
+Every case gives one hit (and tt at 1 pF too), and the slow gain lies between 15.2 and 26.0
+mV/fC. The slow peak leaves its window in 14 of 34 cases:
+
+| transistors | supply | temperature | passives | 0.05 nA | 0.5 nA |
+|---|---|---|---|---|---|
+| ss | 1.62 V | -40 C | high | 2.40 us | 1.92 us |
+| ss | 1.62 V | -40 C | low | 1.50 us | 1.23 us |
+| ss | 1.62 V | 85 C | high | 2.73 us | 2.32 us |
+| ss | 1.62 V | 85 C | low | 1.70 us | 1.48 us |
+| ss | 1.98 V | -40 C | high | 2.41 us | 1.90 us |
+| ss | 1.98 V | -40 C | low | 1.49 us | 1.21 us |
+| ss | 1.98 V | 85 C | high | 2.74 us | 2.31 us |
+| ss | 1.98 V | 85 C | low | 1.70 us | 1.47 us |
+| ff | 1.62 V | -40 C | high | 2.56 us | 2.02 us |
+| ff | 1.62 V | -40 C | low | 1.59 us | 1.29 us |
+| ff | 1.62 V | 85 C | high | 2.92 us | 2.47 us |
+| ff | 1.62 V | 85 C | low | 1.81 us | 1.56 us |
+| ff | 1.98 V | -40 C | high | 2.59 us | 2.01 us |
+| ff | 1.98 V | -40 C | low | 1.61 us | 1.29 us |
+| ff | 1.98 V | 85 C | high | 2.94 us | 2.47 us |
+| ff | 1.98 V | 85 C | low | 1.81 us | 1.56 us |
+| tt | 1.8 V | 27 C | typical | 2.13 us | 1.77 us |
+
+The three corners of the sign-off pair high passives with cold and low passives with heat, and
+the poly's temperature coefficient then cancels part of the process spread. Across the box, the
+passives' corners alone move the peak by a factor of 1.60 (2.40 against 1.50 us at ss, -40 C),
+the window allows 1.67, and temperature (about 14%) and 0.5 nA (about 20%) come on top. No
+centring of the shaper's RC fits the box. The attempts so far:
+
+1. The OTA's tail doubled, so that its bandwidth adds less over temperature. The ratio of the
+   slow peak at ss_cold (0.05 nA) to that at ff_hot (0.5 nA) stayed at 1.54, so the OTA was not
+   where the spread comes from.
+2. The shaper's RC centred between ss_cold at 0.05 nA and ff_hot at 0.5 nA (this run).
+3. None yet on the cause: a time constant that tracks the passives would need a trimmed or
+   replica-tuned resistor in both shapers.
+
+The miss is listed in `signoff/pending` with its figures.
