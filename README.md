@@ -3,57 +3,103 @@
 mastrel is one readout channel for a silicon-strip gamma-ray spectrometer in SKY130: a
 charge-sensitive preamplifier whose feedback resistor is a replica-biased weak-inversion MOSFET,
 slow (2 us) and fast (0.3 us) CR-RC shapers, and a discriminator whose 5-bit offset trim is set at
-power-up by a SystemVerilog state machine, run in ngspice through d_cosim and Verilator.
+power-up by a SystemVerilog state machine, run in ngspice through d_cosim and Verilator. The
+preamplifier, its bias cell and the replica bias are drawn in Magic; the shapers, the
+discriminator and the logic are schematics.
 
 ```
  strip 7 pF, 0.05 nA          +-- follower --+-- shaper_slow (2 us) ---------------> slow
   --10 ohm--> in -- preamp ---+              +-- shaper_fast (0.3 us) --> discriminator --> hit
-                  | Cf, Rf                                                 ^    ^
-              rfbias (vgrf)                                         vth ---+    +--- calib logic
+                  | Cf, Rf, reset                                          ^    ^
+     rfbias (vgrf)   pbias (filtered bias, start-up bypass)         vth ---+    +--- calib logic
 ```
 
 ## Results
 
-Schematic figures at tt (1.8 V, 27 C), from `signoff sim signoff/mastrel.toml BENCH --corner tt`:
+Figures from the whole `signoff run signoff/mastrel.toml` of CI (commit 97804bd), with the drawn
+preamp, pbias and rfbias simulated from their Magic extraction and the rest as schematics. The
+three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
+1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
 
-| figure | value | bench |
-|---|---|---|
-| hits for one 59.54 keV deposit after calibration | 1 | channel |
-| slow gain | 18.9 mV/fC | channel |
-| slow peaking time | 2.10 us | channel |
-| fast gain | 25.3 mV/fC | channel |
-| fast peaking time | 0.385 us | channel |
-| supply power | 0.435 mW | channel |
-| ENC, 7 pF, 0.05 nA with its shot noise | 172 e- | noise |
-| slow baseline shift, 0.05 to 0.5 nA | 0.002 mV | baseline |
-| preamplifier phase margin, 1 / 3 / 7 pF | 83 / 87 / 90 deg | loop |
-| slow / fast shaper phase margin | 73 / 79 deg | loop |
-| discriminator offset against vref, raw / trimmed (no mismatch) | 0.079 / -0.108 fC | calib |
-| trim code (no mismatch) | 13 | calib |
+| figure | tt | ss_cold | ff_hot | limit | least margin |
+|---|---|---|---|---|---|
+| hits for one 59.54 keV deposit (with seeded noise) | 1 | 1 | 1 | 1 | met |
+| ENC, 7 pF, 0.05 nA | 166.7 e- | 141.4 e- | 196.6 e- | 250 e- | 21% (ff_hot) |
+| slow gain | 22.08 mV/fC | 19.53 mV/fC | 21.27 mV/fC | 15 to 30 | 30% (ss_cold) |
+| slow peaking time | 2.13 us | 2.40 us | 1.81 us | 1.5 to 2.5 us | 3.9% (ss_cold) |
+| slow baseline shift, 0.05 to 0.5 nA | 0.0008 mV | 0.0001 mV | 0.020 mV | 50 mV | large |
+| residual offset after trim, 10 samples | -0.099 to 0.160 fC over all | | | +-0.3 fC | 47% (ff_hot) |
+| raw offset before trim, sigma of 10 samples | 0.11 to 0.22 fC over the corners | | | printed | |
+| preamplifier phase margin, 1 / 3 / 7 pF | 85 / 88 / 91 deg | 85 / 88 / 90 deg | 89 / 94 / 102 deg | 55 deg | 55% |
+| slow / fast shaper phase margin | 73 / 85 deg | 74 / 81 deg | 73 / 89 deg | 55 deg | 33% |
+| supply power at 1.8 V | 0.454 mW | | | 0.65 mW | 30% |
 
-Over the three corners (tt, ss_cold at 1.62 V and -40 C, ff_hot at 1.98 V and 85 C), schematic,
-from the whole `signoff run signoff/mastrel.toml` of CI, with 10 mismatch samples a corner for the
-offsets:
+Rows of the project's own, from the same run:
 
-| figure | least | greatest | limit |
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| slow gain at 0.5 nA | 19.25 mV/fC | 16.26 mV/fC | 20.81 mV/fC | 15 to 30 |
+| slow peaking time at 0.5 nA | 1.77 us | 1.92 us | 1.56 us | 1.5 to 2.5 us |
+| slow gain, 10 mismatch samples a corner | 18.94 to 22.33 mV/fC over all | | | 15 to 30 |
+| slow peaking time, 10 mismatch samples a corner | 1.79 to 2.44 us over all | | | 1.5 to 2.5 us |
+| fast peaking time | 0.309 us | | | 0.27 to 0.33 us |
+| power-up: hits, 0.05 and 0.5 nA | 1, 1 | 1, 1 | 1, 1 | 1 |
+| power-up: slow gain, 0.05 / 0.5 nA | 22.07 / 19.24 | 19.48 / 16.20 | 21.28 / 20.80 | 15 to 30 mV/fC |
+| power-up: slow peaking, 0.05 / 0.5 nA | 2.13 / 1.77 us | 2.42 / 1.93 us | 1.81 / 1.56 us | 1.5 to 2.5 us |
+| power-up: trim code change in a second calibration | 0 | 0 | 0 | 0 |
+| power-up: amp and bias lines at start against the settled point | 0.18 mV | 0.37 mV | 0.60 mV | 5 mV |
+| power-up: fast baseline at start against the settled point | 0.011 mV | 0.003 mV | 0.021 mV | 0.3 mV |
+| detector model's noise over 2 q I_leak, 0.05 and 0.5 nA | 1.000 | 1.000 | 1.000 | 0.98 to 1.02 |
+
+The stretch row of 150 e- at tt is not met (166.7 e-). Over the wider box of supplies,
+temperatures and passives that `make box` runs outside CI, the slow peak leaves its window in 14
+of 34 cases (1.21 to 2.94 us), because the shapers' RC moves with the passives' corners by nearly
+the whole window; the design notes give the table. Rows not met and parts not built yet are
+listed in `signoff/pending`.
+
+## Drawn core
+
+| cell | what | area | its own sign-off |
 |---|---|---|---|
-| ENC, 7 pF, 0.05 nA | 146 e- | 206 e- (ff_hot) | 250 e- |
-| slow gain | 16.6 mV/fC (ss_cold) | 18.9 mV/fC | 15 to 30 mV/fC |
-| slow peaking time | 1.80 us | 2.37 us (ss_cold) | 1.5 to 2.5 us |
-| slow baseline shift, 0.05 to 0.5 nA | 0.002 mV | 0.010 mV | 50 mV |
-| residual offset after trim | -0.121 fC | 0.064 fC | -0.3 to 0.3 fC |
-| preamplifier phase margin, 1 to 7 pF | 83 deg (ss_cold, 1 pF) | 102 deg | 55 deg |
+| `preamp` | input device (40 fingers of 20/1 and two dummies), folding sinks, cascode, load, Cc, Cf (MIM), Rf and the follower in deep n-well, reset switch | 7997 um2 | `signoff/preamp.toml`: phase margin 85 to 102 deg, 1 to 7 pF, three corners, extracted |
+| `pbias` | bias reference, the four filtered bias lines and their start-up bypass | 13272 um2 | drawn and checked in `signoff/preamp.toml` |
+| `rfbias` | input-node copy and 20 replica units of Rf with two dummies, in deep n-well | 1200 um2 | `signoff/rfbias.toml`: vgrf settles 36 to 63 us after the supply ramp, extracted |
 
-The channel does not yet come up from a supply ramp within the 400 us that the `powerup` bench
-waits (0 hits at every corner), because the preamplifier's filtered bias lines take milliseconds to charge.
-Rows not met, and parts not built yet, are listed in `signoff/pending`.
+![preamp](doc/preamp.png)
+![pbias](doc/pbias.png)
+![rfbias](doc/rfbias.png)
+
+Each cell is one Magic Tcl script in `layout/` that places the kit's devices and wires them with
+straight segments; `make draw` writes the GDS into `build/layout/`, and `make pictures` renders
+the PNGs above with KLayout.
+
+## Power-up
+
+The chip has two resets. `por_n` closes the preamplifier's reset switch and the bias filters'
+bypass; `rst_n` resets the calibration logic. The sequence below is the one the `powerup` bench
+runs at every corner and at 0.05 and 0.5 nA.
+
+| step | time from the start of the supply ramp |
+|---|---|
+| supply and bias currents ramp up | 0 to 10 us |
+| `por_n` and `rst_n` held low | until 50 us (at least 40 us with the supply in range) |
+| `start` pulse, 1 us | 200 us or later |
+| calibration done | about 30 us after `start` |
+
+`amp` and the fast baseline settle within about 100 us of the release of `por_n`; the bench holds
+the fast baseline at `start` within 0.3 mV of its settled value. After a later `rst_n` alone, a new
+`start` may follow 2 us after its release, because the analog part is not disturbed.
 
 ## Use
 
     make typical     # the channel bench at tt
+    make draw        # the drawn core into build/layout
+    make layout      # draw, then DRC, LVS, extraction and the cells' own benches
     make test        # what CI runs: pytest, then signoff run on every configuration
+    make budget      # noise power by block at each corner, schematic
+    make box         # the channel over the box of the specification's ranges (about 15 min)
 
-`make noise CD=1p` and `make calib` run the other benches at tt. The project needs `signoff`, the
-sign-off tool of this machine, with ngspice, Verilator and the SKY130 kit under `$PDK_ROOT`. Only a
-last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`.
+`make noise CD=1p`, `make calib`, `make baseline` and `make loop` run the other benches at tt.
+The project needs `signoff`, the sign-off tool of this machine, with ngspice, Verilator, Magic,
+netgen and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.

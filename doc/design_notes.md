@@ -173,9 +173,9 @@ ss_cold with 0.5 nA (`baseline` bench, extracted core). A pole-zero copy of Rf a
 does not fit this channel, because no node there sits at the level of `in`.
 
 The slow shaper's OTA tail went from 11 to 22 uA, so that its bandwidth adds less to the peaking
-over temperature, and the shaper's resistor unit was set so that ss_cold at 0.05 nA (2.42 us) and
-ff_hot at 0.5 nA (1.57 us) leave about equal margin to 2.5 and 1.5 us (`channel` and `powerup`
-benches, extracted core).
+over temperature, and the shaper's resistor unit was set so that ss_cold at 0.05 nA (2.40 us) and
+ff_hot at 0.5 nA (1.56 us) leave about equal margin to 2.5 and 1.5 us (`channel` and `baseline`
+benches in CI's sign-off run, extracted core).
 
 ## Slow peaking over the box
 
