@@ -1,4 +1,4 @@
-* mastrel channel: the five leaf cells and the standard cells on every logic pin
+* mastrel channel: the six analog cells and the standard cells on every logic pin
 .subckt channel in slow fast vth vref
 + ibias_pre ibias_rf irep ibias_slow ibias_fast ibias_disc
 + clk rst_n por_n start hit done
