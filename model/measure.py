@@ -175,7 +175,7 @@ def powerup(folder, vdd):
     time = column(data, "time")
     start, charge = deposit(time, column(data, "i(vqsense)"))
     figures = {}
-    baseline, amplitude, peak = pulse(time, column(data, "v(slow)"), start, 8e-6)
+    _, amplitude, peak = pulse(time, column(data, "v(slow)"), start, 8e-6)
     figures["slow_gain_mv_fc"] = amplitude * 1e3 / (charge * 1e15)
     figures["slow_peak_us"] = peak * 1e6
 
@@ -212,8 +212,8 @@ def powerup(folder, vdd):
         return abs(value_at(level_time, column(levels, name), first_start) - float(column(settled, name)[0]))
 
     figures["bias_error_mv"] = 1e3 * max(error(name) for name in ("v(xch.amp)", "v(xch.nsink)", "v(xch.vbpf)", "v(xch.vcn)"))
-    # The follower sink's gate filter is gigaohms at ss_cold, so its settled level is set by leakage
-    # over seconds; it is printed, not held.
+    # The follower sink's gate filter does not reach its operating-point level within the run at
+    # ss_cold, so it is printed, not held.
     figures["vfsf_error_mv"] = 1e3 * error("v(xch.vfsf)")
     settled_offset = float(column(settled, "v(fast)")[0] - column(settled, "v(vref)")[0])
     figures["fast_baseline_error_mv"] = abs(at_first - settled_offset) * 1e3

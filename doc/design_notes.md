@@ -59,13 +59,15 @@ leaked 9 pA around Rf. It is now regular Vt.
 After the release at 50 us, `amp` settles within about 100 us at every corner, and the fast
 baseline at `start` (200 us) is within 0.3 mV of its settled value (row `powerup_baseline`). The
 supply must be within its range for at least 40 us before `por_n` rises, because a release with
-the supply at 0.8 V left the channel dead at ss_cold. The sequence is in the README.
+the supply at 0.8 V left the channel dead at ss_cold (a scratch `powerup` run with the release at
+5 us: 0 hits, `nsink` at 0.55 V at 305 us). The sequence is in the README.
 
 The follower sink's filtered gate `vfsf` sits 10 mV below its operating-point level at ss_cold
-after the release and does not move within the run. Its pass devices are gigaohms there (a
-source at 0.66 V and the gate at vss), so the level is set by junction leakage over seconds. The
-row `powerup_bias` leaves it out, and the bench prints it as `vfsf_error_mv`. At tt and ff_hot
-it is within 1 mV.
+after the release and does not move within the run (`powerup` at ss_cold, `vfsf` saved). We read
+this as a pass device of gigaohms there (a source at 0.66 V and the gate at vss), so that the
+operating point is set by junction leakage and reached only over seconds; no run that long was
+made. The row `powerup_bias` leaves `vfsf` out, and the bench prints it as `vfsf_error_mv`. At tt
+and ff_hot it is within 1 mV.
 
 In the first version of this bench the leakage was an ideal current that ran from time zero, so
 with the supply at 0 V it drove `in` to 17 V. The detector's leakage is now proportional to the
