@@ -1,10 +1,17 @@
 # mastrel: make typical | noise CD=1p | calib | logic | draw | layout | test | signoff
+#          logic-bench | flow | spectrum LINE=co57 | sweep | linearity | datasheet
 SIGNOFF_CONFIG := signoff/mastrel.toml
 CD ?= 7p
 COSIM := build/cosim/calib_cosim.so
 LOGIC := logic/calib.sv logic/calib_cosim.sv
+LINE ?= co57
+PYTHON ?= python3
+SWEEP_CD := 1p,2p,3p,4p,5p,6p,7p
+MODEL_CORNERS := tt ss_cold ff_hot
+RUN ?= build/signoff/mastrel
 
-.PHONY: all logic typical noise calib baseline loop budget box draw layout pictures test pytest signoff clean
+.PHONY: all logic typical noise calib baseline loop budget box draw layout pictures test pytest signoff \
+	logic-bench flow spectrum sweep linearity datasheet clean
 
 all: logic
 
@@ -17,6 +24,13 @@ $(COSIM): $(LOGIC)
 	cd build/cosim && ngspice vlnggen -- -sv --top-module calib_cosim calib_cosim.v ../../logic/calib.sv > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f $(COSIM) || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# calibration logic: Verilator testbench and Icarus reset test, then the stock OpenROAD flow
+logic-bench:
+	signoff sim $(SIGNOFF_CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(SIGNOFF_CONFIG) flow --corner tt
 
 typical: logic
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt --samples 0
@@ -43,8 +57,32 @@ budget:
 box: logic draw
 	signoff run signoff/box/box.toml
 
+# noise model records, outside CI
+# the model bench at typical, then the line and its FWHM from the model's ENC
+spectrum:
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --out build/signoff/model.spectrum
+	$(PYTHON) model/records.py spectrum build/signoff/model.spectrum --line $(LINE) --out build/model/spectrum_$(LINE).png
+
+# ENC from 1 to 7 pF at typical, transistors and model side by side
+sweep:
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD) --at ileak=0.05n --at temp=27 -j 2 --out build/signoff/model.sweep
+	$(PYTHON) model/records.py sweep build/signoff/model.sweep --out model/records/sweep.csv \
+		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD) --at ileak=0.05n --at temp=27, then model/records.py sweep)"
+
+# slow gain from 10 to 150 keV on the transistors at each corner
+linearity:
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 --out build/signoff/model.linearity.$$corner || exit 1; \
+		$(PYTHON) model/records.py linearity build/signoff/model.linearity.$$corner --out model/records/linearity_$$corner.csv \
+			--command "make linearity (signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0, then model/records.py linearity)" || exit 1; \
+	done
+
+# doc/datasheet.md, its plots and the README's results, from the latest sign-off runs
+datasheet:
+	$(PYTHON) doc/make_datasheet.py --run $(RUN) $(DATASHEET_ARGS)
+
 pytest:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # drawn core: Magic Tcl, one script a cell; GDS and logs stay in build/layout
 DRAWN := preamp pbias rfbias

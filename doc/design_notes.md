@@ -93,7 +93,7 @@ The search trips the comparator at every step, and each trip reached `hit`. A fi
 replaced the hit buffer with an and2b cell, `hit = disc and not cal`. In the `powerup` run at
 tt this made a hit 3 ns after `done` rose: the last vote had left the comparator high, and
 `cal` fell before the comparator had settled against `vth`. The logic now has a `mute` output,
-which rises with `cal` and falls four clock cycles after it, and `hit` is an and3b of `disc`,
+which rises with `cal` and falls five clock cycles after it (four of history and its own register), and `hit` is an and3b of `disc`,
 `mute` inverted and `l_por_n`. The last input covers power-on reset, when the logic's own reset
 clears `mute`; without it `hit` pulsed twice during the ss_cold ramp.
 
@@ -217,7 +217,43 @@ centring of the shaper's RC fits the box. The attempts so far:
    slow peak at ss_cold (0.05 nA) to that at ff_hot (0.5 nA) stayed at 1.54, so the OTA was not
    where the spread comes from.
 2. The shaper's RC centred between ss_cold at 0.05 nA and ff_hot at 0.5 nA (this run).
-3. None yet on the cause: a time constant that tracks the passives would need a trimmed or
-   replica-tuned resistor in both shapers.
+3. Wider poly for R1 and R2, to take the width tolerance out of the corner spread. A deck of the
+   four res_high_po widths and one MIM square at the box's two ss, -40 C passive corners (scratch
+   config of `make box`'s corners) gave a high-to-low resistance ratio of 1.335 at 0.35, 0.69, 1.41
+   and 2.85 um alike, and 1.266 for the MIM. The kit's corner moves the sheet resistance (277 to 370
+   ohm/sq) and the MIM's area capacitance (1.78 to 2.23 fF/um2), not the widths, so R C alone spans
+   1.69 against the window's 1.67. The low-value poly (x1.22) and n-diffusion (x1.15) spread less,
+   but R2 would need 13,000 to 35,000 squares, so they were not tried in the shaper.
+
+No fixed R C from the kit's passives fits the box, whatever its centre. What is left is a time
+constant that is tuned against a reference, such as a replica-tuned resistor in both shapers or a
+trim of R2 against the 2 MHz clock, which is not built.
 
 The miss is listed in `signoff/pending` with its figures.
+
+## Noise model against the transistors
+
+A first plan built the parallel noise from 4kT/Rf and 2 q I_leak and missed the transistors by
+40% (design review, R7). The model now takes every device's spectrum from .noise of the
+preamplifier block at 1, 4 and 7 pF, splits it into series and parallel parts at each frequency,
+and integrates them against the weighting function of the follower and slow shaper. At tt the
+series 1/f term alone is 72 e-, which a white model cannot see. The `model` bench (extracted
+core, schematic shaper, `signoff sim` at each corner) gave 167.9, 140.2 and 203.6 e- against the
+transistors' 166.8, 141.5 and 196.7 e- at tt, ss_cold and ff_hot, so 0.6, 0.9 and 3.5%. The split
+uses 7 pF itself, so the sweep (`make sweep`) checks 2, 3, 5 and 6 pF as well, within 0.7%.
+
+## Slow gain against energy
+
+The plan expected the weak-inversion Rf to make the slow gain fall by 2 to 3% at 59.54 keV and 5
+to 9% at 122 keV. The transistor runs of `make linearity` (extracted core) give -0.2 and -1.4% at
+tt, -1.2 and -3.8% at ss_cold, and +1.8 and +3.3% at ff_hot, against the gain at 10 keV. The
+follower and slow shaper alone are linear to 0.1% at ff_hot from 10 to 150 keV, so the rise comes
+from the preamplifier and its feedback. Its cause has not been found. No row of the specification
+limits linearity, and the records are in `model/records/`.
+
+## Calibration logic: reset release and mute
+
+The self-checking bench found no fault in the search. Two things it makes plain: `mute` falls
+five cycles after `cal`, one more than HOLD, because it is itself a register; and `rst_n` is not
+synchronised on release, which is safe only because every register keeps its reset value in IDLE
+while `start` is low. The power-up sequence keeps `start` low for 150 us after reset.
