@@ -42,6 +42,14 @@ NOISE_BLOCKS = (
 # "configured", and its deck is then all schematic
 NETLIST_TAGS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted", "configured": "schematic"}
 
+# command benches whose figures are not simulations of the channel's netlists
+BENCH_TAGS = {"model": "model", "logic": "RTL", "flow": "routed by the stock flow"}
+
+# signoff tags a run schematic when any of its cells is, so a run whose cells.spice holds a
+# drawn cell's extraction is tagged by what it simulated
+EXTRACTED_CELL = re.compile(r"^\* (\w+), extracted by Magic$", re.MULTILINE)
+EXTRACTED_CORE = "extracted core"
+
 WHERE = re.compile(r"^(?P<corner>[a-z_0-9]+)(?P<params>(?: [a-z_]+=[^ ,]+)*)"
                    r"(?: sample (?P<sample>\d+))?(?:, (?P<statistic>[a-z]+) of (?P<count>\d+) samples)?$")
 
@@ -110,8 +118,8 @@ class Value:
         if not math.isfinite(self.value):
             raise DatasheetError(f"{source}: value {value} of row {row} is not finite")
         self.unit = unit
-        if bench == "model":
-            self.tag = "model"
+        if bench in BENCH_TAGS:
+            self.tag = BENCH_TAGS[bench]
         elif netlist in NETLIST_TAGS:
             self.tag = NETLIST_TAGS[netlist]
         else:
@@ -147,6 +155,7 @@ class Run:
         config = read_config(os.path.join(config_dir, f"{self.name}.toml"))
         self.corners = {corner["name"]: corner for corner in config["corner"]}
         self.rows = {spec["name"]: Row(spec) for spec in config["spec"]}
+        self.extracted = set()
         for item in items:
             if item["name"] in self.rows:
                 self.rows[item["name"]].status = item["status"]
@@ -167,6 +176,8 @@ class Run:
                 value = Value(*fields, bench=self.rows[name].bench, source=source)
                 if value.corner not in self.corners:
                     raise DatasheetError(f"{source}: unknown corner {value.corner}")
+                if value.tag == "schematic" and self.extracted_cells(value):
+                    value.tag = EXTRACTED_CORE
                 self.rows[name].values.append(value)
 
         missing = [name for name, row in self.rows.items() if not row.values]
@@ -176,6 +187,26 @@ class Run:
                              if os.path.isdir(path)})
             also = f" ({', '.join(absent)}: no such folder)" if absent else ""
             raise DatasheetError(f"{values_path}: no value for row {', '.join(missing)} of {self.name}{also}")
+
+    def extracted_cells(self, value):
+        """Cells that the value's run simulated from their extraction, read from its cells.spice."""
+        folder = os.path.join(self.folder, "spec", self.rows[value.row].bench, value.folder())
+        if value.statistic:
+            folder += "_sample_1"
+        if not os.path.isdir(folder):
+            return []
+        with open(need_file(os.path.join(folder, "cells.spice"))) as handle:
+            cells = EXTRACTED_CELL.findall(handle.read())
+        self.extracted.update(cells)
+        return cells
+
+    def describe(self, tag):
+        """A tag in words, for the sentence that names the tables' common tag."""
+        if tag != EXTRACTED_CORE:
+            return f"{tag} figures"
+        cells = sorted(self.extracted)
+        names = f"{', '.join(cells[:-1])} and {cells[-1]}" if len(cells) > 1 else cells[0]
+        return f"figures of runs with {names} extracted by Magic and the other cells as schematics"
 
     def row(self, name):
         if name not in self.rows:
@@ -423,7 +454,7 @@ def readme_block(run, commit):
     common, specification, own = results_tables(run)
     samples = samples_per_corner(run)
     intro = (f"Figures from the sign-off run {run.identity()}, written by `{COMMAND}` at the tree's commit "
-             f"{commit}. They are {common} figures unless a row says otherwise. The three corners are "
+             f"{commit}. They are {run.describe(common)} unless a row says otherwise. The three corners are "
              f"{corner_words(run)}. Mismatch rows run {samples} samples a corner.")
     return "\n\n".join([README_BEGIN, intro, specification, "Rows of the project's own, from the same run:",
                         own, README_END])
@@ -475,7 +506,7 @@ def read_sweep(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise DatasheetError(f"{path}: a value is not finite")
-    return " ".join(comments), {name: data[:, names.index(name)] for name in SWEEP_COLUMNS}
+    return " / ".join(comments), {name: data[:, names.index(name)] for name in SWEEP_COLUMNS}
 
 
 # plots
@@ -689,11 +720,12 @@ def datasheet(run, drawn_runs, sweep_path, sweep_record, doc_dir, commit):
         "offset at power-up.",
         f"Every figure below comes from the sign-off run {run.identity()}, read from `{run.folder}` by "
         f"`{COMMAND}` at the tree's commit {commit}. Each one says whether it was simulated on the "
-        "schematic, on the extracted layout, or comes from the noise model.",
+        "schematic, on the extracted layout, with the drawn cells extracted and the rest schematic (extracted core), "
+        "or comes from the noise model.",
         "## Operating corners",
         f"The corners are {corner_words(run)}. Mismatch rows run {samples} samples a corner with a fixed seed.",
         "## Results",
-        f"These are {common} figures unless a row says otherwise.",
+        f"These are {run.describe(common)} unless a row says otherwise.",
         specification,
         "Rows of the project's own:",
         own,

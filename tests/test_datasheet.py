@@ -54,7 +54,9 @@ def test_limits():
 def test_tags_come_from_the_netlist_column():
     run = load()
     assert run.row("enc").tags() == "extracted"
-    assert run.row("slow_gain").tags() == "extracted and schematic"
+    # tt's run folder holds an extracted preamp, which signoff's column calls schematic
+    assert run.row("slow_gain").tags() == "extracted and extracted core and schematic"
+    assert run.describe("extracted core") == "figures of runs with preamp extracted by Magic and the other cells as schematics"
     assert run.row("detector_shot_noise").tags() == "schematic"
     # the model bench's figures are the model's, whatever netlist the run names
     assert run.row("model_enc").tags() == "model"
@@ -153,7 +155,7 @@ def test_missing_model_file_stops_the_datasheet(tmp_path, capsys):
 
 
 def test_missing_waveforms_stop_the_datasheet(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="channel.*no such run folder"):
+    with pytest.raises(datasheet.DatasheetError, match="channel.*no such (run folder|file)"):
         datasheet.plot_pulses(load(), str(tmp_path / "pulses.png"))
 
 
