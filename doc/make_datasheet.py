@@ -694,8 +694,9 @@ def tree_commit():
     if result.returncode != 0 or not result.stdout.strip():
         raise DatasheetError(f"git rev-parse failed: {result.stderr.strip()}")
     commit = result.stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
+    # what this generator writes is left out, so that a second run does not count the first
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!README.md",
+                            ":!doc/datasheet.md", ":!doc/datasheet_*.png"], cwd=ROOT, capture_output=True, text=True)
     if dirty.returncode != 0:
         raise DatasheetError(f"git status failed: {dirty.stderr.strip()}")
     return commit + (" with local changes" if dirty.stdout.strip() else "")
