@@ -17,47 +17,55 @@ discriminator and the logic are schematics.
 ## Results
 
 <!-- results begin -->
-Figures from the whole `signoff run signoff/mastrel.toml` of CI (commit 97804bd), with the drawn
-preamp, pbias and rfbias simulated from their Magic extraction and the rest as schematics. The
-three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
-1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
+
+Figures from the sign-off run `mastrel` (signoff 1.6c, verdict PASS, its 25 inputs as in the tree), written by `make datasheet` at the tree's commit 6cf01ee. They are figures of runs with pbias, preamp and rfbias extracted by Magic and the other cells as schematics unless a row says otherwise. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
 
 | figure | tt | ss_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|
-| hits for one 59.54 keV deposit (with seeded noise) | 1 | 1 | 1 | 1 | met |
-| ENC, 7 pF, 0.05 nA | 166.7 e- | 141.4 e- | 196.6 e- | 250 e- | 21% (ff_hot) |
-| slow gain | 22.08 mV/fC | 19.53 mV/fC | 21.27 mV/fC | 15 to 30 | 30% (ss_cold) |
-| slow peaking time | 2.13 us | 2.40 us | 1.81 us | 1.5 to 2.5 us | 3.9% (ss_cold) |
-| slow baseline shift, 0.05 to 0.5 nA | 0.0008 mV | 0.0001 mV | 0.020 mV | 50 mV | large |
-| residual offset after trim, 10 samples | -0.099 to 0.160 fC over all | | | +-0.3 fC | 47% (ff_hot) |
-| raw offset before trim, sigma of 10 samples | 0.11 to 0.22 fC over the corners | | | printed | |
-| preamplifier phase margin, 1 / 3 / 7 pF | 85 / 88 / 91 deg | 85 / 88 / 90 deg | 89 / 94 / 102 deg | 55 deg | 55% |
-| slow / fast shaper phase margin | 73 / 85 deg | 74 / 81 deg | 73 / 89 deg | 55 deg | 33% |
-| supply power at 1.8 V | 0.454 mW | | | 0.65 mW | 30% |
+| hits for one 59.54 keV deposit (with seeded noise) | 1 hits | 1 hits | 1 hits | 1 hits | met |
+| ENC, 7 pF, 0.05 nA | 166.7 e- | 141.4 e- | 196.6 e- | at most 250 e- | 21% (ff_hot) |
+| slow gain | 22.08 mV/fC | 19.53 mV/fC | 21.27 mV/fC | 15 to 30 mV/fC | 26% (tt) |
+| slow peaking time | 2.130 us | 2.403 us | 1.811 us | 1.5 to 2.5 us | 3.9% (ss_cold) |
+| slow baseline shift, 0.05 to 0.5 nA | 0.000753 mV | 0.000148 mV | 0.0201 mV | at most 50 mV | large |
+| residual offset after trim, 10 samples | -0.0987 to 0.160 fC over all |  |  | +-0.3 fC | 47% (ff_hot) |
+| raw offset before trim, 10 samples (stretch) | sigma 0.0820 to 0.146 fC over the corners |  |  | printed |  |
+| preamplifier phase margin, 1 / 3 / 7 pF | 85 / 88 / 91 deg | 85 / 88 / 90 deg | 89 / 94 / 102 deg | at least 55 deg | 55% (tt) |
+| slow / fast shaper phase margin | 73 / 85 deg | 74 / 81 deg | 73 / 89 deg | at least 55 deg | 33% (tt) / 48% (ss_cold) |
+| supply power at 1.8 V | 0.454 mW |  |  | at most 0.65 mW | 30% |
+| model ENC against transistor ENC (model) | 0.641 % | 0.861 % | 3.508 % | at most 15 % | 77% (ff_hot) |
+| ENC at typical (stretch) | 166.7 e- |  |  | at most 150 e- | missed by 11% |
+| 59.54 keV FWHM at 0 C (stretch, model) | 1.397 keV |  |  | at most 1.7 keV | 18% |
 
 Rows of the project's own, from the same run:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| slow gain at 0.5 nA | 19.25 mV/fC | 16.26 mV/fC | 20.81 mV/fC | 15 to 30 |
-| slow peaking time at 0.5 nA | 1.77 us | 1.92 us | 1.56 us | 1.5 to 2.5 us |
-| slow gain, 10 mismatch samples a corner | 18.94 to 22.33 mV/fC over all | | | 15 to 30 |
-| slow peaking time, 10 mismatch samples a corner | 1.79 to 2.44 us over all | | | 1.5 to 2.5 us |
-| fast peaking time | 0.309 us | | | 0.27 to 0.33 us |
-| power-up: hits, 0.05 and 0.5 nA | 1, 1 | 1, 1 | 1, 1 | 1 |
-| power-up: slow gain, 0.05 / 0.5 nA | 22.07 / 19.24 | 19.48 / 16.20 | 21.28 / 20.80 | 15 to 30 mV/fC |
-| power-up: slow peaking, 0.05 / 0.5 nA | 2.13 / 1.77 us | 2.42 / 1.93 us | 1.81 / 1.56 us | 1.5 to 2.5 us |
-| power-up: trim code change in a second calibration | 0 | 0 | 0 | 0 |
-| power-up: amp and bias lines at start against the settled point | 0.18 mV | 0.37 mV | 0.60 mV | 5 mV |
-| power-up: fast baseline at start against the settled point | 0.011 mV | 0.003 mV | 0.021 mV | 0.3 mV |
-| detector model's noise over 2 q I_leak, 0.05 and 0.5 nA | 1.000 | 1.000 | 1.000 | 0.98 to 1.02 |
+| slow gain at 0.5 nA | 19.25 mV/fC | 16.26 mV/fC | 20.81 mV/fC | 15 to 30 mV/fC |
+| slow peaking time at 0.5 nA | 1.765 us | 1.923 us | 1.561 us | 1.5 to 2.5 us |
+| slow gain, 10 mismatch samples a corner | 18.93 to 22.33 mV/fC over all |  |  | 15 to 30 mV/fC |
+| slow peaking time, 10 mismatch samples a corner | 1.792 to 2.443 us over all |  |  | 1.5 to 2.5 us |
+| fast peaking time | 0.309 us |  |  | 0.27 to 0.33 us |
+| ENC from the model, 7 pF, 0.05 nA (model) | 167.9 e- | 140.2 e- | 203.6 e- | at most 250 e- |
+| power-up: hits, 0.05 / 0.5 nA | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | 1 hits |
+| power-up: slow gain, 0.05 / 0.5 nA | 22.07 / 19.24 mV/fC | 19.48 / 16.20 mV/fC | 21.28 / 20.80 mV/fC | 15 to 30 mV/fC |
+| power-up: slow peaking, 0.05 / 0.5 nA | 2.131 / 1.766 us | 2.417 / 1.935 us | 1.812 / 1.561 us | 1.5 to 2.5 us |
+| power-up: trim code change in a second calibration, 0.05 / 0.5 nA | 0 / 0 codes | 0 / 0 codes | 0 / 0 codes | at most 0 codes |
+| power-up: amp and bias lines at start against the settled point, 0.05 / 0.5 nA | 0.178 / 0.0122 mV | 0.363 / 0.371 mV | 0.601 / 0.0306 mV | at most 5 mV |
+| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0107 / 0.000383 mV | 0.00286 / 0.000323 mV | 0.0210 / 0.000385 mV | at most 0.3 mV |
+| power-up: excursion beyond the rails during the supply ramp | 1.91e-05 V | 2.24e-19 V | 1.54e-05 V | at most 0.5 V |
+| detector model's noise over 2 q I_leak, 0.05 / 0.5 nA (schematic) | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0.98 to 1.02 |
+| calibration logic: bench failures (RTL) | 0 failures |  |  | 0 failures |
+| calibration logic: outputs unknown after reset (RTL) | 0 outputs |  |  | 0 outputs |
+| stock flow: routing violations (routed by the stock flow) | 0 violations |  |  | 0 violations |
+| stock flow: setup / hold slack, slow corner (routed by the stock flow) | 396.3 / 0.720 ns |  |  | at least 0 ns |
+| stock flow: setup / hold slack, fast corner (routed by the stock flow) | 398.5 / 0.0970 ns |  |  | at least 0 ns |
+
 <!-- results end -->
 
-The stretch row of 150 e- at tt is not met (166.7 e-). Over the wider box of supplies,
-temperatures and passives that `make box` runs outside CI, the slow peak leaves its window in 14
-of 34 cases (1.21 to 2.94 us), because the shapers' RC moves with the passives' corners by nearly
-the whole window; the design notes give the table. Rows not met and parts not built yet are
-listed in `signoff/pending`.
+Over the wider box of supplies, temperatures and passives that `make box` runs outside CI, the
+slow peak leaves its window in 14 of 34 cases (1.21 to 2.94 us), because the kit's corners move
+the shapers' R C by a factor of 1.69 against the window's 1.67. The design notes give the table
+and the three attempts. Rows not met and parts not built yet are listed in `signoff/pending`.
 
 ## Drawn core
 
