@@ -61,13 +61,16 @@ names the step that will cover it; such parts are also listed in ``signoff/pendi
      - A model built from 4kT/Rf and 2qI missed the transistors' ENC by about 40%.
      - blocking (model agreement)
      - The model takes per-device noise spectra from the preamplifier's .noise.
-     - Not covered yet: the model is a later step (row ``model_agreement`` is pending).
+     - ``model`` bench, row ``model_agreement`` at every corner: 0.6, 0.9 and 3.5% in the
+       sign-off run of 7111737 (model against extracted-core transistors). pytest checks the
+       model's integral against the CR-RC closed form for a white density.
    * - R8
      - With ``cal`` high at reset, the raw offset could not be measured.
      - minor
      - After reset the logic idles with ``cal`` low at code 10000 until ``start``.
-     - ``calib`` bench prints ``raw_fc`` before the search and ``residual_fc`` after it. The logic
-       bench is a later step.
+     - ``calib`` bench prints ``raw_fc`` before the search and ``residual_fc`` after it. The
+       ``logic`` bench (Verilator) starts searches from idle, pulses ``start`` again during a
+       search and resets in every state; 0 failures in the same run.
    * - R9
      - pfet_01v8 bins stop at L = 20 um.
      - minor
@@ -105,9 +108,9 @@ names the step that will cover it; such parts are also listed in ``signoff/pendi
      - A signed figure passes a lone maximum however far it falls below it: a model 39% low, or a
        baseline that drops by 80 mV.
      - false pass
-     - ``slow_shift_mv`` is a magnitude; ``enc_error_pct`` will be one when the model is built.
-     - ``test_baseline_shift_is_a_magnitude`` with shifts of both signs; the model's figure is
-       pending with the model.
+     - ``slow_shift_mv`` and ``enc_error_pct`` are magnitudes.
+     - ``test_baseline_shift_is_a_magnitude`` and ``test_error_is_a_magnitude``, each with errors
+       of both signs.
 
 
 Review of the first landing

@@ -179,7 +179,7 @@ def main():
     figures = {
         "enc_model_e": model,
         "enc_transistor_e": transistor,
-        "enc_error_pct": 100 * abs(model - transistor) / transistor,
+        "enc_error_pct": nm.enc_error_pct(model, transistor),
         "fwhm_kev": nm.fwhm_kev(model, nm.AM241_EV),
         "fwhm_co57_kev": nm.fwhm_kev(model, nm.CO57_EV),
         **terms,

@@ -53,6 +53,13 @@ def enc_output_e(density_v2_per_hz, frequency_hz, volts_per_coulomb):
     return signed_root(integral(density_v2_per_hz, frequency_hz)) / (volts_per_coulomb * ELECTRON_C)
 
 
+def enc_error_pct(model_e, transistor_e):
+    """error = 100 |ENC_model - ENC_transistor| / ENC_transistor, so that a low model fails as a high one does"""
+    if transistor_e <= 0:
+        raise ModelError("the transistors' ENC must be positive")
+    return 100 * abs(model_e - transistor_e) / transistor_e
+
+
 def fano_e(energy_ev):
     """sigma_Fano = sqrt(F E / w) electrons"""
     return math.sqrt(FANO * energy_ev / PAIR_ENERGY_EV)

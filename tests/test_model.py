@@ -152,3 +152,10 @@ def test_bad_transfer_fails(name):
 def test_failed_simulation_fails(tmp_path):
     with pytest.raises(nm.ModelError):
         bench.simulate(str(tmp_path), "broken", "broken deck\nv1 a 0 dc 1\nr1 a 0 nomodel\n.control\nop\nquit\n.endc\n.end\n")
+
+
+def test_error_is_a_magnitude():
+    assert nm.enc_error_pct(120.0, 150.0) == pytest.approx(20.0)
+    assert nm.enc_error_pct(180.0, 150.0) == pytest.approx(20.0)
+    with pytest.raises(nm.ModelError):
+        nm.enc_error_pct(100.0, 0.0)
