@@ -297,6 +297,9 @@ def device_noise(vectors, prefix):
     found = {}
     for name, values in vectors.items():
         bare = name[2:-1] if name.startswith(("v(", "i(")) else name
+        # the analysis's own total would read as a resistor named spectrum
+        if bare == prefix + "_spectrum":
+            continue
         if bare.startswith(prefix + "."):
             device = bare[len(prefix) + 1:]
             if device.rsplit(".", 1)[-1] in NOISE_SOURCES:

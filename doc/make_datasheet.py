@@ -580,9 +580,6 @@ def block_spectra(spectra):
     total = measure.column(spectra, "onoise_spectrum")
     power = {}
     for device, density in measure.device_noise(spectra, "onoise").items():
-        # device_noise also returns the total itself, as a device named spectrum
-        if device == "spectrum":
-            continue
         block = next((label for label, pattern in NOISE_BLOCKS if pattern in "." + device), "rest of the channel")
         power[block] = power.get(block, 0) + density ** 2
     summed = sum(power.values())

@@ -85,9 +85,7 @@ def input_noise(path):
     vectors = finite(read_raw(path), path)
     frequency = column(vectors, "frequency")
     transimpedance = column(vectors, "onoise_spectrum") / column(vectors, "inoise_spectrum")
-    # the total, onoise_spectrum, reads as a resistor named spectrum under the same prefix
     devices = device_noise(vectors, "onoise")
-    devices.pop("spectrum", None)
     flicker = [values for name, values in vectors.items() if name.startswith("onoise") and name.endswith("1overf")]
     total_power = sum(values ** 2 for values in devices.values())
     flicker_power = sum(values ** 2 for values in flicker) if flicker else np.zeros_like(frequency)

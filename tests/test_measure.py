@@ -448,3 +448,11 @@ def test_ramps_ignore_a_glitch():
     assert len(spans) == 2
     assert spans[0][0] == pytest.approx(3e-6, abs=0.2e-6)
     assert spans[1][1] == pytest.approx(76e-6, abs=0.2e-6)
+
+
+def test_device_noise_leaves_out_the_total_and_sources():
+    ones = np.ones(3)
+    vectors = {"frequency": ones, "onoise_spectrum": 3 * ones, "inoise_spectrum": ones,
+               "onoise.m.xpre.xm1": 2 * ones, "onoise.m.xpre.xm1.id": ones,
+               "onoise_r.xpre.r1": ones, "onoise_r.xpre.r1_thermal": ones}
+    assert sorted(measure.device_noise(vectors, "onoise")) == ["m.xpre.xm1", "r.xpre.r1"]
