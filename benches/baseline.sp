@@ -1,19 +1,24 @@
-mastrel baseline: a deposit at 0.05 nA, leakage stepped to 0.5 nA, the same deposit again
-.param cd=7p tdep=20u tstep=40u tdep2=400u
+mastrel baseline: lone, paired and 122 keV deposits at 0.05 nA, then the same at 0.5 nA
+.param cd=7p ileak=0.05n tdep=20u
 .include channel_static.inc
-cdet det 0 {cd}
-* 0.05 nA, then 0.5 nA from tstep
-ileak 0 det pwl(0 0.05n {tstep} 0.05n {tstep+1u} 0.5n)
-isig 0 qsense pulse(0 {2.635f/11n} {tdep} 1n 1n 10n {tdep2-tdep})
-vqsense qsense det 0
-rdet det in 10
+.include detector.inc
+
+* deposits: 59.54 keV lone at 20 us, a pair 20 us apart from 100 us, 122.06 keV at 200 us
+.param q122=5.401f
+isig_first 0 qsense pulse(0 {qdep/11n} 100u 1n 1n 10n 1)
+isig_second 0 qsense pulse(0 {qdep/11n} 120u 1n 1n 10n 1)
+isig_high 0 qsense pulse(0 {q122/11n} 200u 1n 1n 10n 1)
 
 .control
 set num_threads=1
-save v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf)
-tran 10n 420u 0 50n
 set wr_singlescale
 set wr_vecnames
-wrdata baseline.dat v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf)
+save v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf) v(xch.pz)
+tran 10n 260u 0 50n
+wrdata baseline_low.dat v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf) v(xch.pz)
+alterparam ileak=0.5n
+reset
+tran 10n 260u 0 50n
+wrdata baseline_high.dat v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf) v(xch.pz)
 .endc
 .end

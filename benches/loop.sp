@@ -8,13 +8,13 @@ ileak 0 det dc {ileak}
 rdet det in 10
 
 * each probe: a voltage source with its + end on the feedback side, a current into that side
-xpre in amp pre_fb out vgrf nsink vbpf vcn vfsf 0 logic_hi vdd 0 preamp
+xpre in amp pre_fb out pz pzb vgrf nsink vbpf vcn vfsf 0 logic_hi vdd 0 preamp
 xpbias ibias_pre nsink vbpf vcn vfsf 0 logic_hi vdd 0 pbias
 xrf vgrf ibias_rf irep vdd 0 rfbias
 vpre pre_fb amp dc 0 ac {pre_v}
 ipre_probe 0 pre_fb dc 0 ac {pre_i}
 
-xslow out slow slow_fb vref ibias_slow vdd 0 shaper_slow
+xslow out pz pzb slow slow_fb vref ibias_slow vdd 0 shaper_slow
 vslow slow_fb slow dc 0 ac {slow_v}
 islow_probe 0 slow_fb dc 0 ac {slow_i}
 

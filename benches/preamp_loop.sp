@@ -21,7 +21,7 @@ cvref vref 0 10p
 vpor por 0 0
 vpor_n por_n 0 {vdd}
 
-xpre in amp fb out vgrf nsink vbpf vcn vfsf por por_n vdd 0 preamp
+xpre in amp fb out pz pzb vgrf nsink vbpf vcn vfsf por por_n vdd 0 preamp
 xpbias ibias_pre nsink vbpf vcn vfsf por por_n vdd 0 pbias
 xrfbias vgrf ibias_rf irep vdd 0 rfbias
 
