@@ -8,10 +8,12 @@ irep vdd irep pwl(0 0 {tramp} {irp})
 
 xrf vgrf ibias irep vdd 0 rfbias
 
-* load: the preamplifier's Rf, gate on vgrf, drain and source at its input level (vdd - 0.55 V at tt)
+* load: the preamplifier's Rf and its 101 pole-zero copies, gates on vgrf, drains and sources at
+* the input level (vdd - 0.55 V at tt)
 rpa vdd pin 55k
 rpb pin 0 125k
-xrfl pin vgrf pin pin sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xrfl pin vgrf pin pin sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xcopies pin vgrf pin pin sky130_fd_pr__nfet_01v8_lvt w=254.5 l=6 ad=73.8 as=73.8 pd=509.6 ps=509.6
 cw_vgrf vgrf 0 5f
 
 .tran 20n {tstop} 0 100n

@@ -9,7 +9,7 @@
 xpre in amp amp out pz pzb vgrf nsink vbpf vcn vfsf l_por l_por_n vdd vss preamp
 xpbias ibias_pre nsink vbpf vcn vfsf l_por l_por_n vdd vss pbias
 xrf vgrf ibias_rf irep vdd vss rfbias
-xslow out pz pzb slow slow vref ibias_slow vdd vss shaper_slow
+xslow out pz pzb vgrf slow slow vref ibias_slow vdd vss shaper_slow
 xfast out fast fast vref ibias_fast vdd vss shaper_fast
 xdisc fast vth vref cal trim4 trim3 trim2 trim1 trim0 disc ibias_disc vdd vss discriminator
 

@@ -7,7 +7,8 @@ xmns copy ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * copy of the input node at 2 uA, sized by simulation to track the input device at its higher V_SD
 xmpc copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Rf replica, 20 units of Rf, repeated instances for matching
+* Rf replica, 10 units of Rf at 0.1 nA each; Rf runs saturated, so the replica only sets
+* its V_DS, and ten units keep vgrf's start-up within 200 us at ss_cold
 xr01 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xr02 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xr03 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -18,17 +19,13 @@ xr07 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7
 xr08 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xr09 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xr10 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr11 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr12 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr13 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr14 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr15 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr16 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr17 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr18 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr19 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr20 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* vgrf and irep are one node; a short poly link keeps them separate ports
-xrlink irep vgrf vss sky130_fd_pr__res_high_po_0p35 l=2
+* unity buffer from the replica to vgrf
+* The Rf copies hang some pF of gate on vgrf, which the replica's 1 nA alone would charge
+* for milliseconds and which would let `amp` pull vgrf along with every pulse.
+xbt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp bd irep tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn vgrf vgrf tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbd bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbo vgrf bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rfbias
