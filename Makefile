@@ -1,17 +1,30 @@
 # mastrel: make typical | noise CD=1p | calib | logic | draw | layout | test | signoff
-#          logic-bench | flow | spectrum LINE=co57 | sweep | linearity | datasheet
+#          logic-bench | flow | spectrum LINE=co57 | sweep | linearity | datasheet | pictures
 SIGNOFF_CONFIG := signoff/mastrel.toml
+CELL_CONFIGS := $(filter-out $(SIGNOFF_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CD ?= 7p
-COSIM := build/cosim/calib_cosim.so
-LOGIC := logic/calib.sv logic/calib_cosim.sv
 LINE ?= co57
-PYTHON ?= python3
-SWEEP_CD := 1p,2p,3p,4p,5p,6p,7p
+SWEEP_CD ?= 1p,2p,3p,4p,5p,6p,7p
 MODEL_CORNERS := tt ss_cold ff_hot
 RUN ?= build/signoff/mastrel
+COSIM := build/cosim/calib_cosim.so
+LOGIC := logic/calib.sv logic/calib_cosim.sv
 
-.PHONY: all logic typical noise calib baseline loop budget box draw layout pictures test pytest signoff \
-	logic-bench flow spectrum sweep linearity datasheet clean
+# Python environment
+VENV := build/venv
+REQUIREMENTS := tools/requirements.txt
+PYTHON := $(VENV)/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+# The benches' post scripts call python3, so the environment's bin comes first for every recipe.
+VENV_BIN := $(CURDIR)/$(VENV)/bin
+export PATH := $(VENV_BIN):$(subst $(VENV_BIN):,,$(PATH))
+
+# a make value as one shell word
+quote = '$(subst ','\'',$(1))'
+
+.PHONY: all logic venv typical noise calib baseline loop budget box draw layout pictures test pytest signoff \
+	logic-bench flow spectrum sweep linearity datasheet clean check-cd check-sweep-cd check-line check-klayout
 
 all: logic
 
@@ -25,6 +38,29 @@ $(COSIM): $(LOGIC)
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f $(COSIM) || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
+venv: $(VENV)/requirements.txt
+
+# Build afresh when the list changes, so that a dropped or re-pinned package does not linger.
+$(VENV)/requirements.txt: $(REQUIREMENTS)
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r $(REQUIREMENTS)
+	cp $(REQUIREMENTS) $@
+
+# settings checked before any run
+check-cd:
+	@python3 tools/check_setting.py capacitance $(call quote,CD=$(CD))
+
+check-sweep-cd:
+	@python3 tools/check_setting.py capacitances $(call quote,SWEEP_CD=$(SWEEP_CD))
+
+check-line:
+	@python3 tools/check_setting.py line $(call quote,LINE=$(LINE))
+
+check-klayout:
+	@$(PYTHON_EXE) -c 'import klayout.db, klayout.lay' \
+		|| { echo "make: PYTHON_EXE=$(PYTHON_EXE) cannot import klayout; point it at a Python with the klayout module" >&2; exit 1; }
+
 # calibration logic: Verilator testbench and Icarus reset test, then the stock OpenROAD flow
 logic-bench:
 	signoff sim $(SIGNOFF_CONFIG) logic --corner tt
@@ -32,45 +68,46 @@ logic-bench:
 flow:
 	signoff sim $(SIGNOFF_CONFIG) flow --corner tt
 
-typical: logic
+# benches at tt
+typical: logic draw venv
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt --samples 0
 
-noise:
+noise: check-cd draw venv
 	signoff sim $(SIGNOFF_CONFIG) noise --corner tt --at cd=$(CD)
 
-calib: logic
+calib: logic draw venv
 	signoff sim $(SIGNOFF_CONFIG) calib --corner tt --samples 0
 
-baseline:
+baseline: draw venv
 	signoff sim $(SIGNOFF_CONFIG) baseline --corner tt
 
-loop:
+loop: draw
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 
 # noise power by block at each corner, on the schematic
-budget:
+budget: draw venv
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim $(SIGNOFF_CONFIG) budget --corner $$corner --schematic --at cd=7p --at ileak=0.05n --out build/signoff/budget.$$corner || exit 1; \
 	done
 
 # the channel over the box of supplies, temperatures, process and passives, outside CI
-box: logic draw
+box: logic draw venv
 	signoff run signoff/box/box.toml
 
 # noise model records, outside CI
 # the model bench at typical, then the line and its FWHM from the model's ENC
-spectrum:
+spectrum: check-line draw venv
 	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --out build/signoff/model.spectrum
 	$(PYTHON) model/records.py spectrum build/signoff/model.spectrum --line $(LINE) --out build/model/spectrum_$(LINE).png
 
 # ENC from 1 to 7 pF at typical, transistors and model side by side
-sweep:
+sweep: check-sweep-cd draw venv
 	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD) --at ileak=0.05n --at temp=27 -j 2 --out build/signoff/model.sweep
 	$(PYTHON) model/records.py sweep build/signoff/model.sweep --out model/records/sweep.csv \
 		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD) --at ileak=0.05n --at temp=27, then model/records.py sweep)"
 
 # slow gain from 10 to 150 keV on the transistors at each corner
-linearity:
+linearity: draw venv
 	for corner in $(MODEL_CORNERS); do \
 		signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 --out build/signoff/model.linearity.$$corner || exit 1; \
 		$(PYTHON) model/records.py linearity build/signoff/model.linearity.$$corner --out model/records/linearity_$$corner.csv \
@@ -78,10 +115,10 @@ linearity:
 	done
 
 # doc/datasheet.md, its plots and the README's results, from the latest sign-off runs
-datasheet:
+datasheet: venv
 	$(PYTHON) doc/make_datasheet.py --run $(RUN) $(DATASHEET_ARGS)
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # drawn core: Magic Tcl, one script a cell; GDS and logs stay in build/layout
@@ -91,24 +128,29 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 draw: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	test -f $(MAGICRC) || { echo "make: no Magic setup at $(MAGICRC); set PDK_ROOT to the SKY130 kit" >&2; exit 1; }
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null \
 		|| { tail -20 $*.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 # DRC, LVS, extraction and the drawn cells' own benches on the extracted netlists
-layout: draw
-	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+# A drawn cell without a configuration of its own is checked in another's, as pbias is in preamp's.
+cell_runs = for config in $(CELL_CONFIGS); do signoff run $$config || status=1; done; \
+	echo; python3 tools/summary.py $(CELL_CONFIGS) || status=1
 
-pictures: draw
+layout: draw
+	status=0; $(cell_runs); exit $$status
+
+pictures: check-klayout draw
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration once: the channel, then the drawn cells as layout runs them
+signoff: logic draw venv
+	status=0; signoff run $(SIGNOFF_CONFIG) || status=1; $(cell_runs); exit $$status
 
-signoff: logic draw
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
-
-# what CI runs after installing
+# what CI runs, in this order even under -j, so that a failed pytest stops it early
+.NOTPARALLEL: test
 test: pytest signoff
 
 clean:

@@ -14,11 +14,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf) v(xch.pz) v(xch.pzb)
-tran 10n 260u 0 50n
+tran 10n 215u 0 50n
 wrdata baseline_low.dat v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf) v(xch.pz) v(xch.pzb)
 alterparam ileak=0.5n
 reset
-tran 10n 260u 0 50n
+tran 10n 215u 0 50n
 wrdata baseline_high.dat v(slow) i(vqsense) v(in) v(xch.amp) v(xch.out) v(xch.vgrf) v(xch.pz) v(xch.pzb)
 .endc
 .end

@@ -237,10 +237,29 @@ def swinging_nets(devices, logic):
     return inputs | stages
 
 
+def switched_nets(devices, logic):
+    """Nets that one or more current sources share with switches alone, such as a trim DAC's bit lines."""
+    touching = {}
+    for device in devices:
+        for net in {device.drain, device.source} - {LOW, HIGH}:
+            touching.setdefault(net, []).append(device)
+    found = set()
+    for net, members in touching.items():
+        def switch(device):
+            return device.gate in logic or device.gate == (HIGH if device.polarity == "n" else LOW)
+        switches = [device for device in members if switch(device)]
+        others = [device for device in members if not switch(device)]
+        if switches and others and all(device.gate not in (device.drain, device.source) for device in others) \
+                and all({device.drain, device.source} - {net} <= {LOW, HIGH} for device in others):
+            found.add(net)
+    return found
+
+
 def classify(devices, logic):
     """Mark each device judged, or left out with the reason."""
     rails = {HIGH, LOW}
     swinging = swinging_nets(devices, logic)
+    switched = switched_nets(devices, logic)
     for device in devices:
         on_rail = LOW if device.polarity == "p" else HIGH
         off_rail = HIGH if device.polarity == "p" else LOW
@@ -262,6 +281,8 @@ def classify(devices, logic):
             reason = ("held on", f"gate on {on_rail}")
         elif device.gate == off_rail:
             reason = ("held off", f"gate on {off_rail}")
+        elif ends & switched:
+            reason = ("switched source", f"{min(ends & switched)} reaches the circuit only through switches")
         elif ends & swinging:
             reason = ("comparator gain node", f"{min(ends & swinging)} sits near a rail while the comparator is decided")
         elif device.gate in ends:

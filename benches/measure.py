@@ -253,6 +253,7 @@ BUDGET_GROUPS = (
     ("input", ".xpre.xm1."),
     ("rf", ".xpre.xrf."),
     ("folding_sinks", ".xpre.xmns", ".xpre.xrns"),
+    ("pole_zero", ".xpre.xpza", ".xpre.xpzb", ".xslow.xpzm", ".xslow.xry"),
     ("preamp_other", ".xpre."),
     ("preamp_bias", ".xpbias."),
     ("replica", ".xrf."),
@@ -346,27 +347,50 @@ def budget(folder, vdd):
     return figures
 
 
-def baseline(folder, vdd):
-    data = read_wrdata(os.path.join(folder, "baseline.dat"))
+def baseline_run(data):
+    """Figures of one leakage: the lone deposit, the pair 20 us apart and the 122.06 keV deposit."""
     time = column(data, "time")
     found = deposits(time, column(data, "i(vqsense)"))
-    if len(found) != 2:
-        raise MeasureError(f"{len(found)} deposits where two were expected")
-    figures, levels = {}, []
-    for label, (start, charge) in zip(("low", "high"), found):
-        base, amplitude, peak = pulse(time, column(data, "v(slow)"), start, 8e-6)
-        present(amplitude, charge)
-        levels.append(base)
-        figures[f"slow_gain_{label}_mv_fc"] = amplitude * 1e3 / (charge * 1e15)
-        figures[f"slow_peak_{label}_us"] = peak * 1e6
-        level = {node: value_at(time, column(data, f"v({node})"), start) for node in ("in", "xch.amp", "xch.out", "xch.vgrf")}
-        for node in ("in", "xch.amp", "xch.out"):
-            figures[f"{node.removeprefix('xch.')}_{label}_v"] = level[node]
-        # Rf carries the leakage at these levels, drain on `in`, source on `amp`
-        figures[f"rf_vds_{label}_mv"] = (level["in"] - level["xch.amp"]) * 1e3
-        figures[f"rf_vgs_{label}_v"] = level["xch.vgrf"] - level["xch.amp"]
+    if len(found) != 4:
+        raise MeasureError(f"{len(found)} deposits where four were expected")
+    slow = column(data, "v(slow)")
+    (lone, lone_charge), (first, _), (second, second_charge), (high, high_charge) = found
+    base, amplitude, peak = pulse(time, slow, lone, 8e-6)
+    present(amplitude, lone_charge)
+    gain = amplitude / lone_charge
+    figures = {"baseline_{}_v": base, "slow_gain_{}_mv_fc": gain * 1e-12, "slow_peak_{}_us": peak * 1e6}
+
+    # deepest point below the baseline between the lone pulse and the pair, against its height
+    after = (time > lone + 3 * peak) & (time < first - 1e-6)
+    if not np.any(after):
+        raise MeasureError("no samples between the lone deposit and the pair")
+    figures["undershoot_{}_pct"] = max(0.0, 100 * (base - float(np.min(slow[after]))) / amplitude)
+
+    # the second of the pair, from the baseline before the first, against the lone one
+    pair_base = mean_over(time, slow, first - 1e-6, first)
+    inside = (time >= second) & (time <= second + 8e-6)
+    top = float(np.max(slow[inside]))
+    figures["pileup_{}_pct"] = abs(100 * ((top - pair_base) / second_charge / gain - 1))
+    _, high_amplitude, _ = pulse(time, slow, high, 8e-6)
+    figures["linearity_{}_pct"] = abs(100 * (high_amplitude / high_charge / gain - 1))
+
+    level = {node: value_at(time, column(data, f"v({node})"), lone) for node in ("in", "xch.amp", "xch.out", "xch.vgrf", "xch.pz")}
+    figures["in_{}_v"], figures["amp_{}_v"], figures["out_{}_v"] = level["in"], level["xch.amp"], level["xch.out"]
+    # Rf carries the leakage at these levels, drain on `in`, source on `amp`
+    figures["rf_vds_{}_mv"] = (level["in"] - level["xch.amp"]) * 1e3
+    figures["rf_vgs_{}_v"] = level["xch.vgrf"] - level["xch.amp"]
+    figures["copy_vds_{}_v"] = level["xch.pz"] - level["xch.amp"]
+    return figures
+
+
+def baseline(folder, vdd):
+    figures = {}
+    for label in ("low", "high"):
+        run = baseline_run(read_wrdata(os.path.join(folder, f"baseline_{label}.dat")))
+        figures.update({name.format(label): value for name, value in run.items()})
     # a magnitude: a fall of the baseline counts as much as a rise
-    figures["slow_shift_mv"] = abs(levels[1] - levels[0]) * 1e3
+    figures["slow_shift_mv"] = abs(figures["baseline_high_v"] - figures["baseline_low_v"]) * 1e3
+    figures["slow_gain_change_pct"] = 100 * (figures["slow_gain_high_mv_fc"] / figures["slow_gain_low_mv_fc"] - 1)
     return figures
 
 

@@ -2,10 +2,10 @@
 .subckt discriminator inp vth vref cal trim4 trim3 trim2 trim1 trim0 out ibias vdd vss
 
 * bias
-* 4 uA diode in weak inversion, so the tail saturates below 0.1 V
-Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4 uA diode deep in weak inversion, so that the tail saturates well below 0.1 V
+Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * DAC feed, 1/7.6 of the 1 uA branch at equal L
-Xref_sink pref ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref_sink pref ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=7 ad=2.204 as=2.204 pd=15.78 ps=15.78
 Xdac_feed dacbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -30,10 +30,11 @@ Xvref_p vref calb thr vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as
 
 * input stage
 * lvt NMOS pair because the threshold can sit at 0.6 V, where no PMOS pair fits at ss_cold
-* 32 um2 each for about 1 mV of threshold mismatch
-Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xin_inp sumside inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xin_thr first thr tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 192 um2 each, wide for weak inversion and a low V_GS, so that the tail keeps 0.1 V
+* above saturation with the inputs at 0.63 V at ss_cold
+Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+Xin_inp sumside inp tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+Xin_thr first thr tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 * long load devices so that their gm, and with it their offset, stays small beside the pair's
 Xload_diode sumside sumside vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xload_mirror first sumside vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,7 +42,7 @@ Xload_mirror first sumside vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 a
 * second stage, 2.7 uA
 * a short PMOS is enough because its offset is divided by the first stage's gain
 Xgain_p second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgain_n second ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xgain_n second ibias vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * L = 0.5 limits the crossover current while the comparator sits at its trip point
 Xout_n out second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xout_p out second vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,16 +9,16 @@ xmpc copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.
 
 * Rf replica, 10 units of Rf at 0.1 nA each; Rf runs saturated, so the replica only sets
 * its V_DS, and ten units keep vgrf's start-up within 200 us at ss_cold
-xr01 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr02 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr03 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr04 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr05 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr06 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr07 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr08 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr09 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xr10 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=2.52 l=6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xr01 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr02 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr03 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr04 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr05 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr06 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr07 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr08 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr09 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xr10 irep irep copy copy sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * unity buffer from the replica to vgrf
 * The Rf copies hang some pF of gate on vgrf, which the replica's 1 nA alone would charge

@@ -2,16 +2,19 @@
 .subckt shaper_fast in out fb vref ibias vdd vss
 
 * bias
-Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode, long for a low saturation voltage in the tail
-Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 25 uA tail for gm, keeps the block under 30 uA with the bias
+Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode
+Xbias_n pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA to the PMOS diode
+Xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so that the tail sits in weak inversion with a low saturation voltage
+Xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 24 uA tail, for the OTA speed that the 0.3 us peaking needs
 
 * OTA
-* lvt pair because vref is only 0.65 V, weak inversion for gm and L=3 for 41 dB of gain
-Xin_ref mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6
-Xin_sum out sum tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* long lvt mirror, L=8 keeps the systematic offset under 5 mV at ff_hot
-Xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Xload_out out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* PMOS pair, so that its tail hangs from vdd with room to spare at ss_cold; wide, for weak
+* inversion and the lowest V_SG
+Xin_ref mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=3 ad=46.4 as=46.4 pd=320.58 ps=320.58
+Xin_sum out sum tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=3 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* long lvt mirror, L=8 keeps the systematic offset small
+Xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xload_out out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * differentiator
 * C1 8.2 pF, sets 0.3 us peaking with R1 and the 1.5 kohm source, bottom plates on the driven input

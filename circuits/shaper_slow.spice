@@ -2,16 +2,20 @@
 .subckt shaper_slow in pz pzb vgrf out fb vref ibias vdd vss
 
 * bias
-Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode, long for a low saturation voltage in the tail
-Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=2 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 22 uA tail, for bandwidth well above the shaping and less OTA noise
+Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode
+Xbias_n pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA to the PMOS diode
+Xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so that the tail sits in weak inversion with a low saturation voltage
+Xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 12 uA tail, crossover still 3 MHz or more
 
 * OTA
-* lvt pair because vref is only 0.65 V, weak inversion for gm and L=4 for 44 dB of gain
-Xin_ref mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.6 ps=120.6
-Xin_sum out sum tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* long lvt mirror, leaves 0.6 V for the mirror node at ss_cold
-Xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xload_out out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS pair, so that its tail hangs from vdd with 0.3 V or more to spare at ss_cold; an NMOS
+* pair at vref = 0.65 V left its tail under 10 mV above saturation there. Wide and at 6 uA a
+* side, the pair sits in weak inversion, where its V_SG is lowest
+Xin_ref mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
+Xin_sum out sum tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
+* long lvt mirror for gain, its diode level near the output's baseline
+Xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_out out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * differentiator
 * C1 10.1 pF, with R1 and the 1.5 kohm source sets 2.1 us peaking at tt, the middle of the

@@ -59,8 +59,8 @@ ROLES = {
     "xcmp.xinv_p": "switch",
     "xcmp.xsteer": "switch",
     "xcmp.xsteer_on": "held on, gate on vdd",
-    "xcmp.xunit": "required saturated",
-    "xcmp.xunit_x": "required saturated",
+    "xcmp.xunit": "switched source",
+    "xcmp.xunit_x": "switched source",
 }
 
 

@@ -200,40 +200,73 @@ def test_channel_without_the_noisy_run_fails(tmp_path):
         measure.channel(str(tmp_path), VDD)
 
 
-def baseline_waveforms(shift):
-    time = grid(420e-6, 20e-9, 20e-6, 400e-6)
-    charge = 2.635e-15
-    slow = 0.65 + np.where(time > 40e-6, shift, 0.0)
-    slow += cr_rc(time, 20e-6, 2e-6, 0.056) + cr_rc(time, 400e-6, 2e-6, 0.055)
+def baseline_waveforms(level=0.65, undershoot=0.0, pair=0.0, high=0.0):
+    """A lone deposit at 20 us, a pair at 100 and 120 us and 5.401 fC at 200 us, each CR-RC at 2 us.
+
+    The lone pulse dips by undershoot of its height from 40 us on, the second of the pair and the
+    large deposit are off the lone one's gain by pair and high."""
+    time = grid(260e-6, 20e-9, 20e-6, 100e-6, 120e-6, 200e-6)
+    charge, large = 2.635e-15, 5.401e-15
+    height = 0.056
+    slow = level + cr_rc(time, 20e-6, 2e-6, height) - np.where((time > 40e-6) & (time < 95e-6), undershoot * height, 0.0)
+    slow += cr_rc(time, 100e-6, 2e-6, height) + cr_rc(time, 120e-6, 2e-6, height * (1 + pair))
+    slow += cr_rc(time, 200e-6, 2e-6, height * large / charge * (1 + high))
+    current = sum(current_pulse(time, start, charge) for start in (20e-6, 100e-6, 120e-6))
     return {
         "time": time,
         "v(slow)": slow,
-        "i(vqsense)": current_pulse(time, 20e-6, charge) + current_pulse(time, 400e-6, charge),
+        "i(vqsense)": current + current_pulse(time, 200e-6, large),
         "v(in)": np.full_like(time, 1.2),
-        "v(xch.amp)": np.where(time > 40e-6, 1.12, 1.18),
+        "v(xch.amp)": np.full_like(time, 1.12),
         "v(xch.out)": np.full_like(time, 0.75),
-        "v(xch.vgrf)": np.where(time > 40e-6, 1.40, 1.38),
+        "v(xch.vgrf)": np.full_like(time, 1.40),
+        "v(xch.pz)": np.full_like(time, 1.45),
     }
 
 
 @pytest.mark.parametrize("shift", [0.030, -0.030])
 def test_baseline_shift_is_a_magnitude(tmp_path, shift):
-    write(tmp_path / "baseline.dat", baseline_waveforms(shift))
+    write(tmp_path / "baseline_low.dat", baseline_waveforms())
+    write(tmp_path / "baseline_high.dat", baseline_waveforms(level=0.65 + shift))
     figures = measure.baseline(str(tmp_path), VDD)
     assert figures["slow_shift_mv"] == pytest.approx(30.0, rel=1e-3)
-    assert figures["amp_low_v"] == pytest.approx(1.18)
-    assert figures["amp_high_v"] == pytest.approx(1.12)
-    assert figures["rf_vds_low_mv"] == pytest.approx(20.0)
-    assert figures["rf_vds_high_mv"] == pytest.approx(80.0)
+    assert figures["rf_vds_low_mv"] == pytest.approx(80.0)
     assert figures["rf_vgs_high_v"] == pytest.approx(0.28)
+    assert figures["copy_vds_high_v"] == pytest.approx(0.33)
     assert figures["slow_peak_high_us"] == pytest.approx(2.0, rel=1e-2)
 
 
-def test_baseline_without_the_second_pulse_fails(tmp_path):
-    columns = baseline_waveforms(0.0)
-    columns["v(slow)"] = np.where(columns["time"] > 300e-6, 0.65, columns["v(slow)"])
-    write(tmp_path / "baseline.dat", columns)
+@pytest.mark.parametrize("error", [0.03, -0.03])
+def test_baseline_pileup_and_linearity_are_magnitudes(tmp_path, error):
+    write(tmp_path / "baseline_low.dat", baseline_waveforms(pair=error, high=-error / 2))
+    write(tmp_path / "baseline_high.dat", baseline_waveforms())
+    figures = measure.baseline(str(tmp_path), VDD)
+    assert figures["pileup_low_pct"] == pytest.approx(3.0, abs=0.05)
+    assert figures["linearity_low_pct"] == pytest.approx(1.5, abs=0.05)
+    assert figures["pileup_high_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["slow_gain_change_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_baseline_undershoot_against_the_pulse_height(tmp_path):
+    write(tmp_path / "baseline_low.dat", baseline_waveforms(undershoot=0.02))
+    write(tmp_path / "baseline_high.dat", baseline_waveforms(undershoot=0.005))
+    figures = measure.baseline(str(tmp_path), VDD)
+    assert figures["undershoot_low_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["undershoot_high_pct"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_baseline_without_a_pulse_fails(tmp_path):
+    columns = baseline_waveforms()
+    columns["v(slow)"] = np.where(columns["time"] < 60e-6, 0.65, columns["v(slow)"])
+    write(tmp_path / "baseline_low.dat", columns)
+    write(tmp_path / "baseline_high.dat", baseline_waveforms())
     with pytest.raises(measure.MeasureError, match="no pulse"):
+        measure.baseline(str(tmp_path), VDD)
+
+
+def test_baseline_without_the_high_leakage_run_fails(tmp_path):
+    write(tmp_path / "baseline_low.dat", baseline_waveforms())
+    with pytest.raises(measure.MeasureError, match="no such file"):
         measure.baseline(str(tmp_path), VDD)
 
 

@@ -134,14 +134,29 @@ the same figures. `RUN=DIR` points it at another run of `signoff/mastrel.toml`.
 ## Use
 
     make typical     # the channel bench at tt
+    make test        # what CI runs: pytest, the channel's sign-off, then make layout
     make draw        # the drawn core into build/layout
-    make layout      # draw, then DRC, LVS, extraction and the cells' own benches
-    make test        # what CI runs: pytest, then signoff run on every configuration
+    make layout      # draw, then DRC, LVS, extraction and the cells' own benches, with their figures
+    make signoff     # every configuration in signoff/, each once
     make budget      # noise power by block at each corner, schematic
     make box         # the channel over the box of the specification's ranges (about 15 min)
     make datasheet   # doc/datasheet.md and the results above, from the latest sign-off runs
 
+A fresh clone needs nothing else. Each target builds what its benches use: the calibration
+logic's d_cosim library, the drawn core, and a Python environment in `build/venv` with the
+packages pinned in `tools/requirements.txt`. The environment is made again only when that list
+changes, and its `bin` comes first on the `PATH` of every recipe, so the benches' `python3`
+scripts run in it too.
+
 `make noise CD=1p`, `make calib`, `make baseline` and `make loop` run the other benches at tt.
-The project needs `signoff`, the sign-off tool of this machine, with ngspice, Verilator, Magic,
-netgen and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`CD` is the detector capacitance from 1p to 7p, `SWEEP_CD` a list of them with commas between
+them, and `LINE` is `am241` or `co57`. A value outside these stops the target before any run.
+`make layout` runs every configuration in `signoff/` except `mastrel.toml` and the limits files,
+so a cell drawn later joins by adding its own. `make pictures` needs a Python with the KLayout
+module in `PYTHON_EXE` (by default `/opt/eda/bin/python3`).
+
+The project needs `signoff`, the sign-off tool of this machine, with ngspice, Verilator, Icarus,
+Yosys, OpenROAD with its flow at `$FLOW_HOME`, Magic, netgen and the SKY130 kit under
+`$PDK_ROOT`. `.ci/run` installs make, g++, git and python3-venv, checks these tools, then runs
+`make test` and `make datasheet`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`.
