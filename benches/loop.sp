@@ -14,7 +14,7 @@ xrf vgrf ibias_rf irep vdd 0 rfbias
 vpre pre_fb amp dc 0 ac {pre_v}
 ipre_probe 0 pre_fb dc 0 ac {pre_i}
 
-xslow out pz pzb vgrf slow slow_fb vref ibias_slow vdd 0 shaper_slow
+xslow out pz pzb logic_hi slow slow_fb vref ibias_slow vdd 0 shaper_slow
 vslow slow_fb slow dc 0 ac {slow_v}
 islow_probe 0 slow_fb dc 0 ac {slow_i}
 

@@ -5,7 +5,7 @@ xmnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xmns copy ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy of the input node at 2 uA, sized by simulation to track the input device at its higher V_SD
-xmpc copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpc copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Rf replica, 10 units of Rf at 0.1 nA each; Rf runs saturated, so the replica only sets
 * its V_DS, and ten units keep vgrf's start-up within 200 us at ss_cold

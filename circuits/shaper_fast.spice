@@ -4,8 +4,8 @@
 * bias
 Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode
 Xbias_n pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA to the PMOS diode
-Xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so that the tail sits in weak inversion with a low saturation voltage
-Xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 24 uA tail, for the OTA speed that the 0.3 us peaking needs
+Xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, so that the tail sits in weak inversion with a low saturation voltage
+Xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=2 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ 24 uA tail, for the OTA speed that the 0.3 us peaking needs
 
 * OTA
 * PMOS pair, so that its tail hangs from vdd with room to spare at ss_cold; wide, for weak

@@ -1,5 +1,5 @@
 * mastrel slow shaper
-.subckt shaper_slow in pz pzb vgrf out fb vref ibias vdd vss
+.subckt shaper_slow in pz pzb pzset_n out fb vref ibias vdd vss
 
 * bias
 Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode
@@ -135,15 +135,19 @@ xpzm096 pz pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.12
 xpzm097 pz pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpzm098 pz pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpzm099 pz pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* While pzset_n is low (power-on reset and calibration) the mirror's output is a diode, so that
+* its gate takes copy A's current within microseconds instead of the mirror's milliseconds.
+* The copies carry a hundredth of their current while the reset switch shorts Rf.
+xpzset pz pzset_n pzb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate capacitance that puts the mirror's pole below 300 Hz at 0.5 nA
 xpzc0 vss pzb vss vss sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpzc1 vss pzb vss vss sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpzc2 vss pzb vss vss sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpzc3 vss pzb vss vss sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* anchor: pz held at vgrf, a quiet level one V_GS of Rf above amp, through about 50 Mohm
-* that carry only the mismatch between the copies and the mirror; with Cb they block DC
-* for about 1 ms
-xry00 vgrf vss ry00 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* anchor: pz tied to the mirror's own gate through about 40 Mohm, so that copy A and copy B,
+* and both sides of the mirror, see the same drain voltages. The small current that the anchor
+* returns into pzb closes a slow loop that takes out the mismatch between copies and mirror.
+xry00 pzb vss ry00 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xry01 ry00 vss ry01 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xry02 ry01 vss ry02 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xry03 ry02 vss ry03 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,19 +9,29 @@ proc riser {x y1 y2} {
     rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
 
+# reference row sizes, from the schematic; w is per finger, mnv has two fingers
+set mnb {w 8 l 4}
+set mnm {w 2 l 4}
+set mnd {w 8 l 2}
+set mnv {w 6 l 0.5}
+set mpb {w 4 l 2}
+set mpv {w 4 l 2}
+set res 26                  ;# rnb; rnm is four in series
+
 # devices
 device pbias_cn   sky130_fd_pr__nfet_01v8     {w 20 l 20 nf 2 botc 0 viagb 100}
 device pbias_cnt  sky130_fd_pr__nfet_01v8     {w 20 l 20 nf 2 botc 0 viagb 100 viagt 100}
 device pbias_cp   sky130_fd_pr__pfet_01v8_lvt {w 20 l 20 nf 2 botc 0 viagb 100}
 device pbias_pf   sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 20 nf 2 botc 0 viagb 100}
-device pbias_mnb  sky130_fd_pr__nfet_01v8     {w 8 l 4 nf 1 botc 0 viagb 100}
-device pbias_mnm  sky130_fd_pr__nfet_01v8     {w 2 l 4 nf 1 botc 0 viagb 100}
-device pbias_mnd  sky130_fd_pr__nfet_01v8     {w 8 l 2 nf 1 botc 0 viagb 100}
-device pbias_mnv  sky130_fd_pr__nfet_01v8_lvt {w 6 l 0.5 nf 2 botc 0 viagb 100}
-device pbias_mp   sky130_fd_pr__pfet_01v8_lvt {w 4 l 2 nf 1 botc 0 viagb 100}
+device pbias_mnb  sky130_fd_pr__nfet_01v8     [dict merge $mnb {nf 1 botc 0 viagb 100}]
+device pbias_mnm  sky130_fd_pr__nfet_01v8     [dict merge $mnm {nf 1 botc 0 viagb 100}]
+device pbias_mnd  sky130_fd_pr__nfet_01v8     [dict merge $mnd {nf 1 botc 0 viagb 100}]
+device pbias_mnv  sky130_fd_pr__nfet_01v8_lvt [dict merge $mnv {nf 2 botc 0 viagb 100}]
+device pbias_mpb  sky130_fd_pr__pfet_01v8_lvt [dict merge $mpb {nf 1 botc 0 viagb 100}]
+device pbias_mpv  sky130_fd_pr__pfet_01v8_lvt [dict merge $mpv {nf 1 botc 0 viagb 100}]
 device pbias_tn   sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.5 nf 1 botc 0 viagb 100}
 device pbias_tp   sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.5 nf 1 botc 0 viagb 100}
-device pbias_res  sky130_fd_pr__res_high_po_0p35 {l 26 guard 0}
+device pbias_res  sky130_fd_pr__res_high_po_0p35 [list l $res guard 0]
 
 load pbias -silent
 
@@ -95,94 +105,113 @@ rect metal1 20.8 11.52 62.7 11.75
 rect metal1 104.2 11.52 109.18 11.75
 
 # ---- degeneration resistors beside the capacitors: rnb, then rnm as four in series
-foreach x {-28 -30 -32 -34 -36} { place pbias_res $x -27.05 }
-rect metal1 -30.125 -12.6 -25.3 -12.2
-rect metal1 -32.125 -41.6 -29.875 -41.2
-rect metal1 -34.125 -12.6 -31.875 -12.2
-rect metal1 -36.125 -41.6 -33.875 -41.2
+set yres -27.05
+set yrt [expr {$yres + $res / 2.0 + 1.65}]     ;# upper ends
+set yrb [expr {$yres - $res / 2.0 - 1.35}]     ;# lower ends
+foreach x {-28 -30 -32 -34 -36} { place pbias_res $x $yres }
+rect metal1 -30.125 [expr {$yrt - 0.2}] -25.3 [expr {$yrt + 0.2}]
+rect metal1 -32.125 [expr {$yrb - 0.2}] -29.875 [expr {$yrb + 0.2}]
+rect metal1 -34.125 [expr {$yrt - 0.2}] -31.875 [expr {$yrt + 0.2}]
+rect metal1 -36.125 [expr {$yrb - 0.2}] -33.875 [expr {$yrb + 0.2}]
 
-# ---- references and start-up bypass on one row, rings on a common bottom line at 27
-place pbias_mnb -6.575 31.745
-place pbias_mnm -0.125 28.745
-place pbias_mnd 5.325 31.745
-place pbias_mnv 9.42 30.745
-set bypass_n {12.765 15.715 18.665 21.615}
-set bypass_p {25.52 28.58 31.64 34.7}
-foreach x $bypass_n { place pbias_tn $x 27.955 }
-foreach x $bypass_p { place pbias_tp $x 27.98 }
-place pbias_mp 38.51 29.77
-place pbias_mp 43.07 29.77
+# ---- references and start-up bypass on one row, rings on a common line at yring
+# A kit guard ring reaches 0.655 beyond half the fingers' span. Neighbouring rings keep 0.85
+# apart on NMOS, 0.96 on PMOS and 1.805 across the n-well's edge.
+set yring 27.0
+proc ring {p nf} { expr {$nf * ([dict get $p l] + 0.29) / 2.0 + 0.655} }
+proc half {p} { expr {([dict get $p l] + 0.29) / 2.0} }
+proc ny {p} { global yring; expr {$yring + [dict get $p w] / 2.0 + 0.745} }
+proc py {p} { global yring; expr {$yring + [dict get $p w] / 2.0 + 0.77} }
+set bypass {w 0.42 l 0.5}
 
-rect metal1 -9.265 27.0 22.555 27.23
-rect metal1 24.58 27.0 46.7 27.23
+set x -6.575
+set prev {}
+foreach {name p nf gap} [list mnb $mnb 1 0.85 mnm $mnm 1 0.85 mnd $mnd 1 0.85 mnv $mnv 2 0.85 \
+        tn1 $bypass 1 0.85 tn2 $bypass 1 0.85 tn3 $bypass 1 0.85 tn4 $bypass 1 1.805 \
+        tp1 $bypass 1 0.96 tp2 $bypass 1 0.96 tp3 $bypass 1 0.96 tp4 $bypass 1 0.96 \
+        mpb $mpb 1 0.96 mpv $mpv 1 0] {
+    if {$prev ne ""} { set x [expr {$x + $prev + [ring $p $nf]}] }
+    set at($name) $x
+    set prev [expr {[ring $p $nf] + $gap}]
+}
+foreach name {mnb mnm mnd mnv} { place pbias_$name $at($name) [ny [set $name]] }
+foreach name {mpb mpv} { place pbias_$name $at($name) [py [set $name]] }
+set bypass_n [list $at(tn1) $at(tn2) $at(tn3) $at(tn4)]
+set bypass_p [list $at(tp1) $at(tp2) $at(tp3) $at(tp4)]
+foreach x $bypass_n { place pbias_tn $x [ny $bypass] }
+foreach x $bypass_p { place pbias_tp $x [py $bypass] }
+set xvdd [expr {$at(mpv) + [ring $mpv 1] + 1.63}]
+
+rect metal1 [expr {$at(mnb) - [ring $mnb 1] + 0.11}] $yring [expr {$at(tn4) + [ring $bypass 1] - 0.11}] [expr {$yring + 0.23}]
+rect metal1 [expr {$at(tp1) - [ring $bypass 1] + 0.11}] $yring [expr {$xvdd + 0.2}] [expr {$yring + 0.23}]
 
 # one n-well over the PMOS row
-rect nwell 24.29 26.85 45.05 29.11
-rect nwell 36.53 26.85 45.05 32.69
+set xw2 [expr {$at(mpv) + [ring $mpv 1] + 0.18}]
+rect nwell [expr {$at(tp1) - [ring $bypass 1] - 0.18}] [expr {$yring - 0.15}] $xw2 [expr {[py $bypass] + 0.21 + 0.92}]
+rect nwell [expr {$at(mpb) - [ring $mpb 1] - 0.18}] [expr {$yring - 0.15}] $xw2 \
+    [expr {max([py $mpb] + [dict get $mpb w] / 2.0, [py $mpv] + [dict get $mpv w] / 2.0) + 0.92}]
 
 # diodes: mnb, mnd and mpb drain to gate, mnv middle strip to gate
-rect metal1 -8.835 35.59 -8.605 35.98
-rect metal1 -8.835 35.75 -8.555 35.98
-rect metal1 4.065 35.59 4.295 35.98
-rect metal1 4.065 35.75 4.345 35.98
-rect metal1 9.305 33.59 9.535 33.98
-rect metal1 9.255 33.75 9.585 33.98
-rect metal1 37.25 31.59 37.48 32.025
-rect metal1 37.25 31.795 37.53 32.025
+foreach {name p top ds dg} [list mnb $mnb [expr {[ny $mnb] + [dict get $mnb w] / 2.0}] 0.155 0.005 \
+        mnd $mnd [expr {[ny $mnd] + [dict get $mnd w] / 2.0}] 0.155 0.005 \
+        mpb $mpb [expr {[py $mpb] + [dict get $mpb w] / 2.0}] 0.18 0.025] {
+    set xs [expr {$at($name) - [half $p]}]
+    rect metal1 [expr {$xs - 0.115}] [expr {$top - $ds}] [expr {$xs + 0.115}] [expr {$top + $dg + 0.23}]
+    rect metal1 [expr {$xs - 0.115}] [expr {$top + $dg}] [expr {$at($name) - [dict get $p l] / 2.0 + 0.02}] [expr {$top + $dg + 0.23}]
+}
+set top [expr {[ny $mnv] + [dict get $mnv w] / 2.0}]
+rect metal1 [expr {$at(mnv) - 0.115}] [expr {$top - 0.155}] [expr {$at(mnv) + 0.115}] [expr {$top + 0.235}]
+rect metal1 [expr {$at(mnv) - 0.165}] [expr {$top + 0.005}] [expr {$at(mnv) + 0.165}] [expr {$top + 0.235}]
 
 # sources on their rings: mnd, mpb, mpv
-rect metal1 6.355 27.23 6.585 27.59
-rect metal1 39.54 27.23 39.77 27.59
-rect metal1 44.1 27.23 44.33 27.59
+foreach {name p} [list mnd $mnd mpb $mpb mpv $mpv] {
+    set xs [expr {$at($name) + [half $p]}]
+    rect metal1 [expr {$xs - 0.115}] [expr {$yring + 0.23}] [expr {$xs + 0.115}] [expr {$yring + 0.59}]
+}
 
 # por and por_n along the bypass gates
-rect metal1 12.535 28.17 21.845 28.4
-rect metal1 25.29 28.215 34.93 28.445
+set yn [expr {[ny $bypass] + 0.21}]
+set yp [expr {[py $bypass] + 0.21}]
+rect metal1 [expr {$at(tn1) - 0.23}] [expr {$yn + 0.005}] [expr {$at(tn4) + 0.23}] [expr {$yn + 0.235}]
+rect metal1 [expr {$at(tp1) - 0.23}] [expr {$yp + 0.025}] [expr {$at(tp4) + 0.23}] [expr {$yp + 0.255}]
 
-# ---- channel: one metal1 track a net, metal2 risers
+# ---- channel: one metal1 track a net, metal2 risers from trunks and terminals
 set nets {vss ibias vcn nsink nsb nsm vbp vfs vcnd vbpf vfsf vdd}
-set spans {
-    vss {-25.7 6.7} ibias {-24.7 25.33} vcn {-23.7 35.3} nsink {-22.7 26.12}
-    nsb {-28.2 -4.23} nsm {-36.2 2.22} vbp {-2.47 58.2} vfs {3.98 60.2}
-    vcnd {9.22 45.2} vbpf {15.9 108.2} vfsf {18.85 107.2} vdd {46.3 109.2}
-}
 set k 0
 foreach net $nets {
     set track($net) [expr {18.0 + 0.7 * $k}]
-    lassign [dict get $spans $net] x1 x2
-    rect metal1 $x1 [expr {$track($net) - 0.15}] $x2 [expr {$track($net) + 0.15}]
     incr k
 }
 
 # trunks from the filters, capacitors and resistors
-foreach {net x y0} {
-    vss -25.5 -12.4  ibias -24.5 14.05  vcn -23.5 -32.4  nsink -22.5 -11.14
-    nsb -28 -41.4  nsm -36 -12.4  vbp 58 14.05  vfs 60 12.32  vcnd 45 15.78
-    vbpf 108 -33.36  vfsf 107 -11.14  vdd 109 -54.155
-} {
-    riser $x $y0 $track($net)
-}
+set risers [list \
+    vss -25.5 $yrt  ibias -24.5 14.05  vcn -23.5 -32.4  nsink -22.5 -11.14 \
+    nsb -28 $yrb  nsm -36 $yrt  vbp 58 14.05  vfs 60 12.32  vcnd 45 15.78 \
+    vbpf 108 -33.36  vfsf 107 -11.14  vdd 109 -54.155]
 foreach {x y0} {-25.5 10.63 -22.5 10.12 -22.5 12.32 -23.5 15.78 107 12.32 108 14.05 109 11.635} {
     via1 $x $y0
 }
 
 # device terminals down to the channel
-foreach {net x y0} {
-    ibias -8.72 27.945  nsb -4.43 27.945
-    vbp -2.27 27.945  nsink -0.125 29.865  nsm 2.02 27.945
-    vfs 4.18 27.945  vss 6.5 27.115
-    vfs 8.63 27.945  vcnd 9.42 27.945  vfs 10.21 27.945
-    vbp 37.365 27.97  vcnd 41.925 27.97  vbpf 43.07 31.91  vdd 46.5 27.115
-} {
+set yt [expr {$yring + 0.945}]
+lappend risers \
+    ibias [expr {$at(mnb) - [half $mnb]}] $yt  nsb [expr {$at(mnb) + [half $mnb]}] $yt \
+    vbp [expr {$at(mnm) - [half $mnm]}] $yt  nsink $at(mnm) [expr {[ny $mnm] + [dict get $mnm w] / 2.0 + 0.12}] \
+    nsm [expr {$at(mnm) + [half $mnm]}] $yt \
+    vfs [expr {$at(mnd) - [half $mnd]}] $yt  vss [expr {$at(mnd) + [half $mnd]}] [expr {$yring + 0.115}] \
+    vfs [expr {$at(mnv) - 2 * [half $mnv]}] $yt  vcnd $at(mnv) $yt  vfs [expr {$at(mnv) + 2 * [half $mnv]}] $yt \
+    vbp [expr {$at(mpb) - [half $mpb]}] $yt  vcnd [expr {$at(mpv) - [half $mpv]}] $yt \
+    vbpf $at(mpv) [expr {[py $mpv] + [dict get $mpv w] / 2.0 + 0.14}]  vdd $xvdd [expr {$yring + 0.115}]
+foreach x [concat $bypass_n $bypass_p] a {ibias vbp vfs vcnd ibias vbp vfs vcnd} b {nsink vbpf vfsf vcn nsink vbpf vfsf vcn} {
+    lappend risers $a [expr {$x - [half $bypass]}] [expr {$yring + 0.8}] $b [expr {$x + [half $bypass]}] [expr {$yring + 0.8}]
+}
+foreach {net x y0} $risers {
     riser $x $y0 $track($net)
+    lappend reach($net) $x
 }
-foreach x $bypass_n a {ibias vbp vfs vcnd} b {nsink vbpf vfsf vcn} {
-    riser [expr {$x - 0.395}] 27.8 $track($a)
-    riser [expr {$x + 0.395}] 27.8 $track($b)
-}
-foreach x $bypass_p a {ibias vbp vfs vcnd} b {nsink vbpf vfsf vcn} {
-    riser [expr {$x - 0.395}] 27.8 $track($a)
-    riser [expr {$x + 0.395}] 27.8 $track($b)
+foreach net $nets {
+    rect metal1 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.2}] [expr {$track($net) - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}] [expr {$track($net) + 0.15}]
 }
 
 # ---- ports, in the schematic's order
@@ -191,8 +220,8 @@ label_port nsink metal1 -15.0 $track(nsink) 2
 label_port vbpf metal1  80.0 $track(vbpf) 3
 label_port vcn metal1   -15.0 $track(vcn) 4
 label_port vfsf metal1  80.0 $track(vfsf) 5
-label_port por metal1   17.19 28.285 6
-label_port por_n metal1 30.11 28.33 7
+label_port por metal1   [expr {($at(tn1) + $at(tn4)) / 2.0}] [expr {$yn + 0.12}] 6
+label_port por_n metal1 [expr {($at(tp1) + $at(tp4)) / 2.0}] [expr {$yp + 0.14}] 7
 label_port vdd metal1   80.0 $track(vdd) 8
 label_port vss metal1   -15.0 $track(vss) 9
 

@@ -1,93 +1,133 @@
 # mastrel replica bias for Rf, drawn with the kit's device procedures; sizes in um
+#
+# Replica units: the preamplifier's Rf device, 4.0 um pitch, diffusion 2.0 um from the deep
+# n-well's edge (0.97 um from the p-well's n-well edge) on every side; the preamplifier draws
+# Rf and its pole-zero copies with the same two numbers.
 
-# The replica units and both dummies are one call of the same device as the preamplifier's Rf.
-set P 4.0               ;# replica pitch
-set N 20                ;# replica units; a dummy at each end
-set RF {w 1.26 l 3 nf 1 guard 0 topc 1 botc 0}
+set pitch 4.0
+set edge 2.0
+set unit {w 1.26 l 3 nf 1 guard 0 topc 1 botc 0}
+set units 10
+set copy {w 4 l 1}          ;# input-node copy, one finger
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# devices, each in its own cell (drain/source m1 strips, gate contacts on m1)
-device rfbias_rf   sky130_fd_pr__nfet_01v8_lvt $RF
-device rfbias_mpc  sky130_fd_pr__pfet_01v8_lvt {w 7 l 1 nf 2 guard 1 topc 0 botc 1 viagt 100}
-device rfbias_mn   sky130_fd_pr__nfet_01v8     {w 2 l 2 nf 2 guard 1 topc 1 botc 0 viagb 100}
-device rfbias_link sky130_fd_pr__res_high_po_0p35 {l 2 guard 1 viagb 100}
+# devices, each in its own cell
+device rfbias_unit   sky130_fd_pr__nfet_01v8_lvt $unit
+device rfbias_mirror sky130_fd_pr__nfet_01v8     {w 2 l 2 nf 2 guard 1 topc 1 botc 0 viagb 100}
+device rfbias_tail   sky130_fd_pr__nfet_01v8     {w 2 l 4 nf 1 guard 1 topc 1 botc 0 viagb 100}
+device rfbias_pair   sky130_fd_pr__nfet_01v8_lvt {w 4 l 2 nf 2 guard 1 topc 1 botc 0 viagb 100}
+device rfbias_load   sky130_fd_pr__pfet_01v8_lvt {w 2 l 2 nf 2 guard 1 topc 0 botc 1 viagt 100}
+device rfbias_copy   sky130_fd_pr__pfet_01v8_lvt [dict merge $copy {nf 1 guard 1 topc 0 botc 1 viagt 100}]
 
 load rfbias -silent
 
-# ---- replica row: unit centre at (i P, 0); diffusion -0.785..0.475, strips at x -+1.53..1.76
-proc unit {i dummy} {
-    global P
-    set x [expr {$i * $P}]
-    place rfbias_rf $x 0
-    rect metal1 [expr {$x - 1.76}] 0.40 [expr {$x - 1.40}] 0.865        ;# drain to gate
-    rect metal1 [expr {$x + 1.53}] -1.30 [expr {$x + 1.76}] -0.785      ;# source to copy bus
-    if {$dummy} {
-        rect metal1 [expr {$x - 1.76}] -1.30 [expr {$x - 1.53}] -0.785  ;# drain and gate to copy too
-    } else {
-        rect metal1 [expr {$x - 0.30}] 0.80 [expr {$x + 0.30}] 1.30     ;# gate to irep bus
-    }
+# unit geometry: strip edges, diffusion, gate line and source line
+set ul [dict get $unit l]
+set uw [dict get $unit w]
+set s1 [expr {$ul / 2.0 + 0.03}]
+set s2 [expr {$ul / 2.0 + 0.26}]
+set yb [expr {-$uw / 2.0 - 0.155}]
+set yt [expr {$uw / 2.0 - 0.155}]
+set ygl [expr {$yt + 0.275}]
+set ybl [expr {$yb - 0.385}]
+set ytr [expr {$yt + $edge + 0.03}]         ;# n-tap ring's top side
+
+# ---- replica row: gates on irep, sources on copy
+set row "d[string repeat u $units]d"
+unit_block rfbias_unit 0 0 $uw $ul $pitch $edge 0 [list $row]
+set xe [expr {($units + 1) * $pitch}]       ;# right dummy's centre
+set xr [expr {$xe + $ul / 2.0 + 0.29 + $edge}]   ;# deep n-well's right edge
+for {set i 1} {$i <= $units} {incr i} {
+    set x [expr {$i * $pitch}]
+    rect metal1 [expr {$x - $s2}] [expr {$yt - 0.105}] [expr {$x - $s1}] [expr {$yt + 0.295}]   ;# drain to gate
 }
-proc row {} {
-    global N
-    unit 0 1
-    for {set i 1} {$i <= $N} {incr i} { unit $i 0 }
-    unit [expr {$N + 1}] 1
-}
-row
-set xr [expr {($N + 1) * $P}]                                   ;# last dummy's centre, 84
-rect metal1 -1.9 -1.75 [expr {$xr + 1.9}] -1.25                 ;# copy bus
-contact subconn -1.5 -1.585 [expr {$xr + 1.5}] -1.415           ;# p-well tap under it
-contact mcon    -1.5 -1.585 [expr {$xr + 1.5}] -1.415
-contact deep_nwell -3.4 -3.2 [expr {$xr + 3.4}] 2.2             ;# dnwell, nwell ring and its n-tap
-contact mcon -3.0 2.145 [expr {$xr + 3.0}] 2.315                ;# ring to vdd on metal1
 
-# ---- poly link, PMOS diode, NMOS mirror
-set xl [expr {$xr + 6.0}]     ;# link between the ring and the PMOS, whose n-well keeps 4.5 um from the dnwell
-set xp [expr {$xr + 10.4}]
-set xn 80.0
-set yn -6.2
-place rfbias_link $xl -0.5
-place rfbias_mpc  $xp -0.5
-place rfbias_mn   $xn $yn
+# ---- NMOS under the row: ibias mirror, buffer tail and input pair, ring tops level
+set xm [expr {$xe - 15.5}]
+set xt [expr {$xe - 8.0}]
+set xp [expr {$xe - 1.0}]
+set yn [expr {$yb - $edge - 2.585}]
+set yp [expr {$yn - 1.0}]
+place rfbias_mirror $xm $yn
+place rfbias_tail   $xt $yn
+place rfbias_pair   $xp $yp
 
-# irep: replica gates and drains, on to the link's top end
-rect metal1 2.1 1.25 [expr {$xl + 0.125}] 1.65
+# ibias: mirror's left drain and both gates, on to the tail's gate
+rect metal1 [expr {$xm - 2.125}] [expr {$yn + 1.005}] [expr {$xt + 1.98}] [expr {$yn + 1.235}]
+rect metal1 [expr {$xm - 2.405}] [expr {$yn + 0.8}] [expr {$xm - 2.1}] [expr {$yn + 1.235}]
 
-# vdd: ring to the PMOS guard ring; PMOS source up to it
-rect metal1 [expr {$xr + 2.5}] 2.115 [expr {$xr + 3.06}] 3.77
-rect metal1 [expr {$xr + 2.5}] 3.54 [expr {$xp - 1.8}] 3.77
-rect metal1 [expr {$xp - 0.115}] 3.1 [expr {$xp + 0.115}] 3.6
+# vss: mirror and tail sources down to their rings, rings joined
+rect metal1 [expr {$xm - 0.115}] [expr {$yn - 1.6}] [expr {$xm + 0.115}] [expr {$yn - 1.1}]
+rect metal1 [expr {$xt - 2.26}] [expr {$yn - 1.6}] [expr {$xt - 2.03}] [expr {$yn - 1.1}]
+rect metal1 [expr {$xm + 2.7}] [expr {$yn - 1.745}] [expr {$xt - 2.55}] [expr {$yn - 1.515}]
+rect metal1 [expr {$xt + 2.5}] [expr {$yp - 2.745}] [expr {$xt + 2.8}] [expr {$yn - 1.515}]
+rect metal1 [expr {$xt + 2.5}] [expr {$yp - 2.745}] [expr {$xp - 2.7}] [expr {$yp - 2.515}]
 
-# PMOS drains and gates joined below it (copy)
-rect metal1 [expr {$xp - 1.405}] -4.5 [expr {$xp + 1.405}] -4.025
-rect metal1 [expr {$xp - 1.405}] -4.1 [expr {$xp - 1.175}] -3.8
-rect metal1 [expr {$xp + 1.175}] -4.1 [expr {$xp + 1.405}] -3.8
+# copy: mirror's right drain up to the replica's source line
+via1 [expr {$xm + 2.29}] [expr {$yn - 0.4}]
+via1 [expr {$xm + 2.29}] $ybl
+rect metal2 [expr {$xm + 2.16}] [expr {$yn - 0.4}] [expr {$xm + 2.42}] $ybl
 
-# NMOS mirror: gates joined, left drain to gates (ibias), source down to the guard ring (vss)
-rect metal1 [expr {$xn - 2.125}] [expr {$yn + 1.005}] [expr {$xn + 2.125}] [expr {$yn + 1.235}]
-rect metal1 [expr {$xn - 2.405}] [expr {$yn + 0.8}] [expr {$xn - 2.1}] [expr {$yn + 1.235}]
-rect metal1 [expr {$xn - 0.115}] [expr {$yn - 1.55}] [expr {$xn + 0.115}] [expr {$yn - 1.155}]
+# tail: tail drain to the pair's middle strip
+via1 [expr {$xt + 2.145}] [expr {$yn - 0.5}]
+via1 $xp [expr {$yn - 0.5}]
+rect metal2 [expr {$xt + 2.145}] [expr {$yn - 0.63}] $xp [expr {$yn - 0.37}]
 
-# copy on metal2: replica bus, PMOS diode, NMOS right drain
-set yc -4.2625
-via1 [expr {$xr + 1.5}] -1.5
-via1 $xp $yc
-via1 [expr {$xn + 2.29}] [expr {$yn - 0.155}]
-rect metal2 [expr {$xr + 1.32}] [expr {$yc - 0.18}] [expr {$xr + 1.68}] -1.37
-rect metal2 [expr {$xn + 2.11}] [expr {$yc - 0.18}] [expr {$xp + 0.18}] [expr {$yc + 0.18}]
-rect metal2 [expr {$xn + 2.11}] [expr {$yn - 0.335}] [expr {$xn + 2.47}] $yc
+# irep: replica gate line down to the pair's left gate
+set xi [expr {$units * $pitch + $ul / 2.0}]
+via1 $xi $ygl
+via1 [expr {$xp - 1.5}] [expr {$yp + 2.12}]
+rect metal2 [expr {$xi - 0.13}] [expr {$yp + 1.99}] [expr {$xi + 0.13}] $ygl
+rect metal2 [expr {$xi - 0.13}] [expr {$yp + 1.99}] [expr {$xp - 1.37}] [expr {$yp + 2.25}]
 
-# vss: the link's guard ring to the mirror's
-rect metal1 [expr {$xl - 0.15}] [expr {$yn - 1.745}] [expr {$xl + 0.15}] -4.03
-rect metal1 [expr {$xn + 2.5}] [expr {$yn - 1.745}] [expr {$xl + 0.15}] [expr {$yn - 1.515}]
+# vgrf: the pair's right gate to its right drain
+rect metal1 [expr {$xp + 2.0}] [expr {$yp + 1.8}] [expr {$xp + 2.405}] [expr {$yp + 2.235}]
 
-# ports, in the schematic's order
-label_port vgrf metal1  $xl -2.5 1
-label_port ibias metal1 $xn [expr {$yn + 1.12}] 2
-label_port irep metal1  40.0 1.45 3
-label_port vdd metal1   [expr {$xr + 2.78}] 3.0 4
-label_port vss metal1   $xn [expr {$yn - 1.63}] 5
+# ---- PMOS right of the row, their n-wells 4.5 um clear of the deep n-well
+set cw [dict get $copy w]
+set cs [expr {[dict get $copy l] / 2.0 + 0.145}]
+set xc [expr {$xr + 5.03 + $cs + 0.835}]
+set yc [expr {$ybl + $cw / 2.0 + 0.14}]
+set xl [expr {$xc + 1.7}]
+set yl [expr {$yp + 0.5}]
+place rfbias_copy $xc $yc
+place rfbias_load $xl $yl
+
+# copy diode: the replica's source line runs on to its gate and drain
+rect metal1 [expr {$xe + $ul / 2.0}] [expr {$ybl - 0.15}] [expr {$xc - 0.2}] [expr {$ybl + 0.15}]
+rect metal1 [expr {$xc - $cs - 0.115}] [expr {$yc - $cw / 2.0 - 0.255}] [expr {$xc - 0.3}] [expr {$yc - $cw / 2.0 + 0.2}]
+
+# load: gates joined, left drain to them (bd), middle strip to the ring
+rect metal1 [expr {$xl - 2.125}] [expr {$yl - 1.255}] [expr {$xl + 2.125}] [expr {$yl - 1.025}]
+rect metal1 [expr {$xl - 2.405}] [expr {$yl - 1.255}] [expr {$xl - 2.1}] [expr {$yl - 0.8}]
+rect metal1 [expr {$xl - 0.115}] [expr {$yl + 1.1}] [expr {$xl + 0.115}] [expr {$yl + 1.6}]
+
+# bd: the pair's left drain to the load's gates
+via1 [expr {$xp - 2.29}] [expr {$yp - 1.5}]
+via1 [expr {$xl - 1.5}] [expr {$yl - 1.14}]
+rect metal2 [expr {$xp - 2.42}] [expr {$yp - 1.63}] [expr {$xl - 1.37}] [expr {$yp - 1.37}]
+rect metal2 [expr {$xl - 1.63}] [expr {$yp - 1.63}] [expr {$xl - 1.37}] [expr {$yl - 1.14}]
+
+# vgrf: the pair's right drain to the load's right drain
+via1 [expr {$xp + 2.29}] [expr {$yp + 0.8}]
+via1 [expr {$xl + 2.29}] [expr {$yp + 0.8}]
+rect metal2 [expr {$xp + 2.29}] [expr {$yp + 0.67}] [expr {$xl + 2.29}] [expr {$yp + 0.93}]
+
+# vdd: deep n-well ring, copy source and both PMOS rings
+rect metal1 [expr {$xc + $cs - 0.115}] [expr {$yc + $cw / 2.0 + 0.1}] [expr {$xc + $cs + 0.115}] [expr {$yc + $cw / 2.0 + 0.6}]
+set yvdd [expr {max($ytr, $yc + $cw / 2.0 + 0.655)}]    ;# clear of the copy's strips
+rect metal1 [expr {$xr - 0.8}] [expr {$ytr - 0.115}] [expr {$xr - 0.5}] [expr {$yvdd + 0.115}]
+rect metal1 [expr {$xr - 0.8}] [expr {$yvdd - 0.115}] [expr {$xl + 1.8}] [expr {$yvdd + 0.115}]
+rect metal1 [expr {$xc - 0.15}] [expr {$yc + $cw / 2.0 + 0.6}] [expr {$xc + 0.15}] $yvdd
+rect metal1 [expr {$xl + 1.5}] [expr {$yl + 1.6}] [expr {$xl + 1.8}] $yvdd
+
+# ---- ports, in the schematic's order
+label_port vgrf metal2  [expr {$xe + 8.0}] [expr {$yp + 0.8}] 1
+label_port ibias metal1 [expr {$xm + 3.5}] [expr {$yn + 1.12}] 2
+label_port irep metal1  [expr {$xe / 2.0}] $ygl 3
+label_port vdd metal1   [expr {$xe / 2.0}] $ytr 4
+label_port vss metal1   $xm [expr {$yn - 1.63}] 5
 
 select top cell
 gds write rfbias.gds
