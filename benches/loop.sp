@@ -8,13 +8,13 @@ ileak 0 det dc {ileak}
 rdet det in 10
 
 * each probe: a voltage source with its + end on the feedback side, a current into that side
-xpre in amp pre_fb out pz pzb vgrf nsink vbpf vcn vfsf 0 logic_hi vdd 0 preamp
+xpre in amp pre_fb out vgrf nsink vbpf vcn vfsf 0 logic_hi vdd 0 preamp
 xpbias ibias_pre nsink vbpf vcn vfsf 0 logic_hi vdd 0 pbias
 xrf vgrf ibias_rf irep vdd 0 rfbias
 vpre pre_fb amp dc 0 ac {pre_v}
 ipre_probe 0 pre_fb dc 0 ac {pre_i}
 
-xslow out pz pzb logic_hi slow slow_fb vref ibias_slow vdd 0 shaper_slow
+xslow out slow slow_fb vref ibias_slow vdd 0 shaper_slow
 vslow slow_fb slow dc 0 ac {slow_v}
 islow_probe 0 slow_fb dc 0 ac {slow_i}
 
@@ -65,9 +65,13 @@ let t_db = db(t)
 let t_deg = 180/pi*cph(t)
 meas ac pre_cross when t_db=0 fall=last
 meas ac pre_phase find t_deg at=pre_cross
-let preamp_pm_deg = 180 + pre_phase
+* the phase is unwrapped from 1 Hz, so fold it into -180 to 180 first
+let preamp_pm_deg = 180 + pre_phase - 360 * floor((pre_phase + 180) / 360)
 echo "preamp_pm_deg = $&preamp_pm_deg"
 echo "preamp_crossover_hz = $&pre_cross"
+* loop gain inside the shaping band, and at the bottom of the sweep
+meas ac preamp_loop_gain_db find t_db at=100k
+meas ac preamp_dc_gain_db find t_db at=1
 setplot ac4
 let t = -1/(1-1/(2*(ac3.i(vslow)*v(slow_fb) - ac3.v(slow_fb)*i(vslow)) + ac3.v(slow_fb) + i(vslow)))
 let t_db = db(t)

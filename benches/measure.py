@@ -347,24 +347,24 @@ def budget(folder, vdd):
     return figures
 
 
-def baseline_run(data):
+def baseline_run(time, slow, levels, found):
     """Figures of one leakage: the lone deposit, the pair 20 us apart and the 122.06 keV deposit."""
-    time = column(data, "time")
-    found = deposits(time, column(data, "i(vqsense)"))
-    if len(found) != 4:
-        raise MeasureError(f"{len(found)} deposits where four were expected")
-    slow = column(data, "v(slow)")
     (lone, lone_charge), (first, _), (second, second_charge), (high, high_charge) = found
     base, amplitude, peak = pulse(time, slow, lone, 8e-6)
     present(amplitude, lone_charge)
     gain = amplitude / lone_charge
     figures = {"baseline_{}_v": base, "slow_gain_{}_mv_fc": gain * 1e-12, "slow_peak_{}_us": peak * 1e6}
 
-    # deepest point below the baseline between the lone pulse and the pair, against its height
-    after = (time > lone + 3 * peak) & (time < first - 1e-6)
-    if not np.any(after):
-        raise MeasureError("no samples between the lone deposit and the pair")
-    figures["undershoot_{}_pct"] = max(0.0, 100 * (base - float(np.min(slow[after]))) / amplitude)
+    # Largest excursion of the tail from the baseline, either sign, before the pair: the dip
+    # anywhere after the peak, and a rise once the pulse's own tail has gone (12 peaking times
+    # leave under 0.1% of a CR-RC pulse).
+    dip_window = (time > lone + peak) & (time < first - 1e-6)
+    rise_window = (time > lone + 12 * peak) & (time < first - 1e-6)
+    if not np.any(rise_window):
+        raise MeasureError("no samples between the lone deposit's tail and the pair")
+    dip = base - float(np.min(slow[dip_window]))
+    rise = float(np.max(slow[rise_window])) - base
+    figures["tail_{}_pct"] = 100 * max(dip, rise) / amplitude
 
     # the second of the pair, from the baseline before the first, against the lone one
     pair_base = mean_over(time, slow, first - 1e-6, first)
@@ -372,22 +372,29 @@ def baseline_run(data):
     top = float(np.max(slow[inside]))
     figures["pileup_{}_pct"] = abs(100 * ((top - pair_base) / second_charge / gain - 1))
     _, high_amplitude, _ = pulse(time, slow, high, 8e-6)
+    present(high_amplitude, high_charge)
     figures["linearity_{}_pct"] = abs(100 * (high_amplitude / high_charge / gain - 1))
 
-    level = {node: value_at(time, column(data, f"v({node})"), lone) for node in ("in", "xch.amp", "xch.out", "xch.vgrf", "xch.pz")}
+    level = {node: value_at(time, values, lone) for node, values in levels.items()}
     figures["in_{}_v"], figures["amp_{}_v"], figures["out_{}_v"] = level["in"], level["xch.amp"], level["xch.out"]
     # Rf carries the leakage at these levels, drain on `in`, source on `amp`
     figures["rf_vds_{}_mv"] = (level["in"] - level["xch.amp"]) * 1e3
     figures["rf_vgs_{}_v"] = level["xch.vgrf"] - level["xch.amp"]
-    figures["copy_vds_{}_v"] = level["xch.pz"] - level["xch.amp"]
     return figures
 
 
 def baseline(folder, vdd):
+    """Four deposits at 0.05 nA, the leakage stepped to 0.5 nA, the same four again."""
+    data = read_wrdata(os.path.join(folder, "baseline.dat"))
+    time = column(data, "time")
+    found = deposits(time, column(data, "i(vqsense)"))
+    if len(found) != 8:
+        raise MeasureError(f"{len(found)} deposits where eight were expected")
+    slow = column(data, "v(slow)")
+    levels = {node: column(data, f"v({node})") for node in ("in", "xch.amp", "xch.out", "xch.vgrf")}
     figures = {}
-    for label in ("low", "high"):
-        run = baseline_run(read_wrdata(os.path.join(folder, f"baseline_{label}.dat")))
-        figures.update({name.format(label): value for name, value in run.items()})
+    for label, group in (("low", found[:4]), ("high", found[4:])):
+        figures.update({name.format(label): value for name, value in baseline_run(time, slow, levels, group).items()})
     # a magnitude: a fall of the baseline counts as much as a rise
     figures["slow_shift_mv"] = abs(figures["baseline_high_v"] - figures["baseline_low_v"]) * 1e3
     figures["slow_gain_change_pct"] = 100 * (figures["slow_gain_high_mv_fc"] / figures["slow_gain_low_mv_fc"] - 1)

@@ -3,10 +3,10 @@
 vdd vdd 0 {vdd}
 vpor por 0 0
 vpor_n por_n 0 {vdd}
-xpre in amp amp out pz pzb vgrf nsink vbpf vcn vfsf por por_n vdd 0 preamp
+xpre in amp amp out vgrf nsink vbpf vcn vfsf por por_n vdd 0 preamp
 xpbias ibias_pre nsink vbpf vcn vfsf por por_n vdd 0 pbias
 xrf vgrf ibias_rf irep vdd 0 rfbias
-xslow out pz pzb vdd slow slow vref ibias_slow vdd 0 shaper_slow
+xslow out slow slow vref ibias_slow vdd 0 shaper_slow
 
 * loads of out and slow as in the channel
 cw_out out 0 30f

@@ -21,7 +21,7 @@ cvref vref 0 10p
 vpor por 0 0
 vpor_n por_n 0 {vdd}
 
-xpre in amp fb out pz pzb vgrf nsink vbpf vcn vfsf por por_n vdd 0 preamp
+xpre in amp fb out vgrf nsink vbpf vcn vfsf por por_n vdd 0 preamp
 xpbias ibias_pre nsink vbpf vcn vfsf por por_n vdd 0 pbias
 xrfbias vgrf ibias_rf irep vdd 0 rfbias
 
@@ -45,13 +45,6 @@ xr1f_0 fmid fr_0 0 sky130_fd_pr__res_high_po_0p35 l=10.2
 xr1f_1 fr_0 vref 0 sky130_fd_pr__res_high_po_0p35 l=10.2
 cw_out out 0 30f
 
-* the slow shaper's pole-zero input as seen from pz and pzb: the mirror, its anchor
-* and the DC block into the differentiator node
-xpzm_d pzb pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpzm pz pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xpzr0 pzb 0 pzr0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpzr1 pzr0 0 pz vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb smid pz sky130_fd_pr__cap_mim_m3_1 w=35.40 l=35.40
 
 .control
 set num_threads=1

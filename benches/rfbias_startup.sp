@@ -8,12 +8,10 @@ irep vdd irep pwl(0 0 {tramp} {irp})
 
 xrf vgrf ibias irep vdd 0 rfbias
 
-* load: the preamplifier's Rf and its 101 pole-zero copies, gates on vgrf, drains and sources at
-* the input level (vdd - 0.55 V at tt)
+* load: the preamplifier's Rf, gate on vgrf, drain and source at its input level (vdd - 0.55 V at tt)
 rpa vdd pin 55k
 rpb pin 0 125k
 xrfl pin vgrf pin pin sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcopies pin vgrf pin pin sky130_fd_pr__nfet_01v8_lvt w=127.3 l=3 ad=36.9 as=36.9 pd=255.2 ps=255.2
 cw_vgrf vgrf 0 5f
 
 .tran 20n {tstop} 0 100n

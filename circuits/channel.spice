@@ -6,10 +6,10 @@
 + vdd vss
 
 * analog chain
-xpre in amp amp out pz pzb vgrf nsink vbpf vcn vfsf l_por l_por_n vdd vss preamp
+xpre in amp amp out vgrf nsink vbpf vcn vfsf l_por l_por_n vdd vss preamp
 xpbias ibias_pre nsink vbpf vcn vfsf l_por l_por_n vdd vss pbias
 xrf vgrf ibias_rf irep vdd vss rfbias
-xslow out pz pzb pzset_n slow slow vref ibias_slow vdd vss shaper_slow
+xslow out slow slow vref ibias_slow vdd vss shaper_slow
 xfast out fast fast vref ibias_fast vdd vss shaper_fast
 xdisc fast vth vref cal trim4 trim3 trim2 trim1 trim0 disc ibias_disc vdd vss discriminator
 
@@ -21,9 +21,6 @@ xbstart start vss vss vdd vdd l_start sky130_fd_sc_hd__buf_2
 * power-on reset of the preamplifier, both polarities
 xbpor por_n vss vss vdd vdd l_por_n sky130_fd_sc_hd__buf_2
 xipor l_por_n vss vss vdd vdd l_por sky130_fd_sc_hd__inv_2
-
-* pole-zero mirror set while power-on reset or the calibration's mute is asserted
-xbpzset l_por mute vss vss vdd vdd pzset_n sky130_fd_sc_hd__nor2_1
 
 * discriminator out to the logic, and to the hit pad unless the logic mutes it or power-on
 * reset is asserted (the logic's own reset clears mute)
@@ -51,5 +48,4 @@ cw_t1 trim1 vss 15f
 cw_t0 trim0 vss 15f
 cw_cal cal vss 15f
 cw_mute mute vss 15f
-cw_pzset pzset_n vss 15f
 .ends

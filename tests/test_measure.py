@@ -200,73 +200,83 @@ def test_channel_without_the_noisy_run_fails(tmp_path):
         measure.channel(str(tmp_path), VDD)
 
 
-def baseline_waveforms(level=0.65, undershoot=0.0, pair=0.0, high=0.0):
-    """A lone deposit at 20 us, a pair at 100 and 120 us and 5.401 fC at 200 us, each CR-RC at 2 us.
+STEP = 220e-6
+AGAIN = 580e-6
 
-    The lone pulse dips by undershoot of its height from 40 us on, the second of the pair and the
-    large deposit are off the lone one's gain by pair and high."""
-    time = grid(260e-6, 20e-9, 20e-6, 100e-6, 120e-6, 200e-6)
-    charge, large = 2.635e-15, 5.401e-15
-    height = 0.056
-    slow = level + cr_rc(time, 20e-6, 2e-6, height) - np.where((time > 40e-6) & (time < 95e-6), undershoot * height, 0.0)
-    slow += cr_rc(time, 100e-6, 2e-6, height) + cr_rc(time, 120e-6, 2e-6, height * (1 + pair))
-    slow += cr_rc(time, 200e-6, 2e-6, height * large / charge * (1 + high))
-    current = sum(current_pulse(time, start, charge) for start in (20e-6, 100e-6, 120e-6))
+
+def baseline_waveforms(shift=0.0, tail=(0.0, 0.0), pair=(0.0, 0.0), high=(0.0, 0.0)):
+    """The baseline bench: at each leakage a lone deposit, a pair 20 us apart and 5.401 fC, each
+    CR-RC at 2 us, with the leakage stepped at 220 us and the set again from 580 us.
+
+    Each pair of numbers holds the low and high leakage's value: the lone pulse's tail from
+    40 us on as a share of its height (a dip when positive), and the errors of the second of the
+    pair and of the large deposit against the lone one's gain."""
+    time = grid(795e-6, 20e-9, *[start + offset for offset in (0.0, AGAIN - 20e-6) for start in (20e-6, 100e-6, 120e-6, 200e-6)])
+    charge, large, height = 2.635e-15, 5.401e-15, 0.056
+    slow = 0.65 + np.where(time > STEP + 20e-6, shift, 0.0)
+    current = np.zeros_like(time)
+    for index, offset in enumerate((0.0, AGAIN - 20e-6)):
+        start = 20e-6 + offset
+        window = (time > start + 20e-6) & (time < start + 75e-6)
+        slow += cr_rc(time, start, 2e-6, height) - np.where(window, tail[index] * height, 0.0)
+        slow += cr_rc(time, 100e-6 + offset, 2e-6, height) + cr_rc(time, 120e-6 + offset, 2e-6, height * (1 + pair[index]))
+        slow += cr_rc(time, 200e-6 + offset, 2e-6, height * large / charge * (1 + high[index]))
+        current += sum(current_pulse(time, begin + offset, charge) for begin in (20e-6, 100e-6, 120e-6))
+        current += current_pulse(time, 200e-6 + offset, large)
     return {
         "time": time,
         "v(slow)": slow,
-        "i(vqsense)": current + current_pulse(time, 200e-6, large),
+        "i(vqsense)": current,
         "v(in)": np.full_like(time, 1.2),
-        "v(xch.amp)": np.full_like(time, 1.12),
+        "v(xch.amp)": np.where(time > STEP, 1.12, 1.18),
         "v(xch.out)": np.full_like(time, 0.75),
         "v(xch.vgrf)": np.full_like(time, 1.40),
-        "v(xch.pz)": np.full_like(time, 1.45),
     }
 
 
 @pytest.mark.parametrize("shift", [0.030, -0.030])
 def test_baseline_shift_is_a_magnitude(tmp_path, shift):
-    write(tmp_path / "baseline_low.dat", baseline_waveforms())
-    write(tmp_path / "baseline_high.dat", baseline_waveforms(level=0.65 + shift))
+    write(tmp_path / "baseline.dat", baseline_waveforms(shift=shift))
     figures = measure.baseline(str(tmp_path), VDD)
     assert figures["slow_shift_mv"] == pytest.approx(30.0, rel=1e-3)
-    assert figures["rf_vds_low_mv"] == pytest.approx(80.0)
+    assert figures["rf_vds_low_mv"] == pytest.approx(20.0)
+    assert figures["rf_vds_high_mv"] == pytest.approx(80.0)
     assert figures["rf_vgs_high_v"] == pytest.approx(0.28)
-    assert figures["copy_vds_high_v"] == pytest.approx(0.33)
     assert figures["slow_peak_high_us"] == pytest.approx(2.0, rel=1e-2)
 
 
 @pytest.mark.parametrize("error", [0.03, -0.03])
 def test_baseline_pileup_and_linearity_are_magnitudes(tmp_path, error):
-    write(tmp_path / "baseline_low.dat", baseline_waveforms(pair=error, high=-error / 2))
-    write(tmp_path / "baseline_high.dat", baseline_waveforms())
+    write(tmp_path / "baseline.dat", baseline_waveforms(pair=(error, 0.0), high=(0.0, -error / 2)))
     figures = measure.baseline(str(tmp_path), VDD)
     assert figures["pileup_low_pct"] == pytest.approx(3.0, abs=0.05)
-    assert figures["linearity_low_pct"] == pytest.approx(1.5, abs=0.05)
     assert figures["pileup_high_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["linearity_low_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["linearity_high_pct"] == pytest.approx(1.5, abs=0.05)
     assert figures["slow_gain_change_pct"] == pytest.approx(0.0, abs=0.05)
 
 
-def test_baseline_undershoot_against_the_pulse_height(tmp_path):
-    write(tmp_path / "baseline_low.dat", baseline_waveforms(undershoot=0.02))
-    write(tmp_path / "baseline_high.dat", baseline_waveforms(undershoot=0.005))
+@pytest.mark.parametrize("low, high", [(0.02, -0.005), (-0.02, 0.005)])
+def test_baseline_tail_counts_either_sign(tmp_path, low, high):
+    write(tmp_path / "baseline.dat", baseline_waveforms(tail=(low, high)))
     figures = measure.baseline(str(tmp_path), VDD)
-    assert figures["undershoot_low_pct"] == pytest.approx(2.0, abs=0.05)
-    assert figures["undershoot_high_pct"] == pytest.approx(0.5, abs=0.05)
+    assert figures["tail_low_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["tail_high_pct"] == pytest.approx(0.5, abs=0.05)
 
 
 def test_baseline_without_a_pulse_fails(tmp_path):
     columns = baseline_waveforms()
-    columns["v(slow)"] = np.where(columns["time"] < 60e-6, 0.65, columns["v(slow)"])
-    write(tmp_path / "baseline_low.dat", columns)
-    write(tmp_path / "baseline_high.dat", baseline_waveforms())
+    columns["v(slow)"] = np.where(columns["time"] > 700e-6, 0.65, columns["v(slow)"])
+    write(tmp_path / "baseline.dat", columns)
     with pytest.raises(measure.MeasureError, match="no pulse"):
         measure.baseline(str(tmp_path), VDD)
 
 
-def test_baseline_without_the_high_leakage_run_fails(tmp_path):
-    write(tmp_path / "baseline_low.dat", baseline_waveforms())
-    with pytest.raises(measure.MeasureError, match="no such file"):
+def test_baseline_with_a_deposit_missing_fails(tmp_path):
+    columns = baseline_waveforms()
+    columns["i(vqsense)"] = np.where(columns["time"] > 600e-6, 0.0, columns["i(vqsense)"])
+    write(tmp_path / "baseline.dat", columns)
+    with pytest.raises(measure.MeasureError, match="five deposits|eight were expected"):
         measure.baseline(str(tmp_path), VDD)
 
 
