@@ -1,5 +1,5 @@
 mastrel power-up: supply ramped from zero, resets released, two calibrations, one deposit
-.param cd=7p ileak=0.05n trst=50u tstart=200u tagain={tstart+40u} tdep={tagain+50u}
+.param cd=7p ileak=0.05n trst=50u tstart=650u tagain={tstart+40u} tdep={tagain+50u}
 .include ../circuits/channel.spice
 .include detector.inc
 .include logic.inc

@@ -56,7 +56,7 @@ xcb2 vss vcg vss vss sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps
 
 * load and compensation
 xmpl x vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=8 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ 3.75 uA, 1.5 times the reference PMOS; long and wide for gain with 0.3 V at ff_hot
-xcc x vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ with the node's own 0.5 pF sets the crossover
+xcc x vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ with the node's own 0.5 pF sets the crossover
 
 * buffer to the feedback node
 * Native followers keep the high-impedance node off the pole-zero copies' gate capacitance

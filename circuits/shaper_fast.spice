@@ -17,38 +17,45 @@ Xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as
 Xload_out out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * differentiator
-* C1 8.2 pF, sets 0.3 us peaking with R1 and the 1.5 kohm source, bottom plates on the driven input
-Xc1_0 mid in sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
-Xc1_1 mid in sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
-* R1 22 kohm in two units
-* R1 and R2 share one 10.9 kohm unit, so the gain is a ratio of unit counts
-Xr1_0 mid r1_0 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr1_1 r1_0 sum vss sky130_fd_pr__res_high_po_0p35 l=10.2
+* C1 10.6 pF, sets 0.3 us peaking with R1 and the 1.5 kohm source, bottom plates on the driven input
+Xc1_0 mid in sky130_fd_pr__cap_mim_m3_1 w=51.40 l=51.40
+Xc1_1 mid in sky130_fd_pr__cap_mim_m3_1 w=51.40 l=51.40
+* R1 21 kohm in two units
+* R1 and R2 share one 10.3 kohm unit, so the gain is a ratio of unit counts
+Xr1_0 mid r1_0 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr1_1 r1_0 sum vss sky130_fd_pr__res_high_po_0p35 l=9.6
 
 * integrator feedback
 * C2 0.86 pF is the smallest plate the 20 um rule allows, bottom plate on the driven side
 Xc2 sum fb sky130_fd_pr__cap_mim_m3_1 w=20.55 l=20.55
-* R2 is 20 units (10 R1), short of R1 C1 / C2 because the OTA's own delay already adds to the peaking
-Xr2_0 fb r2_0 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_1 r2_0 r2_1 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_6 r2_5 r2_6 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po_0p35 l=10.2
-Xr2_19 r2_18 sum vss sky130_fd_pr__res_high_po_0p35 l=10.2
+* R2 is 26 units (13 R1), short of R1 C1 / C2 because the OTA's own delay already adds to the peaking;
+* the gain makes up for the 150 fF Cf
+Xr2_0 fb r2_0 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_1 r2_0 r2_1 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_6 r2_5 r2_6 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_19 r2_18 r2_19 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_20 r2_19 r2_20 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_21 r2_20 r2_21 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_22 r2_21 r2_22 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_23 r2_22 r2_23 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_24 r2_23 r2_24 vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_25 r2_24 sum vss sky130_fd_pr__res_high_po_0p35 l=9.6
 
 * estimated wire loads
 Cw_sum sum vss 20f

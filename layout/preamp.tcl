@@ -1,25 +1,33 @@
 # mastrel preamp: charge-sensitive preamplifier, drawn with the kit's device procedures; sizes in um
 #
-# Rf and its pole-zero copies: the replica bias's unit device, 4.0 um pitch, diffusion 2.0 um
-# from the deep n-well's edge (0.97 um from the p-well's n-well edge) on every side, as in rfbias.
+# Rf: the replica bias's unit device between two dummies, 4.0 um pitch, diffusion 2.0 um from the
+# deep n-well's edge (0.97 um from the p-well's n-well edge) on every side, as in rfbias.
 
 set pitch 4.0
 set edge 2.0
 set unit {w 1.26 l 3 nf 1 guard 0 topc 1 botc 0}
-set copies 101              ;# copy A's 100 units and copy B
-set per_row 21
 
-# core sizes, from the schematic; w is per finger. The input device keeps a dummy at each end,
-# the load and the cascode two fingers, the follower's sink four.
+# core sizes, from the schematic; w is per finger. The input device keeps a dummy at each end.
 set input    {w 20 l 1 nf 42}
-set sink     {w 8 l 4}
-set sink_res 26
-set cascode  {w 5 l 0.5 nf 2}
-set load     {w 8 l 2 nf 2}
-set cc       22.2
-set cf       6.92
-set follower {w 10 l 0.15}
-set fsink    {w 8 l 2 nf 4}
+set sink     {w 12 l 4}
+set sink_res 36
+set cf       8.48
+set cc       14
+
+# right of the input device, one row; nf fingers make the schematic's width
+set cascode  {w 8 l 0.5 nf 2}
+set tail     {w 8 l 2 nf 2}
+set gatecap  {w 20 l 15 nf 2}
+set fsink    {w 12 l 4 nf 1}
+set fswitch  {w 2 l 0.15 nf 1}
+set xswitch  {w 0.42 l 0.15 nf 1}
+set pswitch  {w 0.42 l 0.35 nf 1}
+set osink    {w 8 l 2 nf 4}
+set pair     {w 10 l 0.9 nf 2}
+set native   {w 25 l 0.9 nf 16}
+set mirror   {w 24 l 4 nf 2}
+set load     {w 20 l 8 nf 6}
+set follower {w 10 l 0.15 nf 1}
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -27,15 +35,23 @@ source [file join [file dirname [info script]] draw.tcl]
 device preamp_m1   sky130_fd_pr__pfet_01v8_lvt [dict merge $input {botc 0 viagl 100 viagr 100}]
 device preamp_sink sky130_fd_pr__nfet_01v8     [dict merge $sink {nf 16 doverlap 0 botc 0 viagl 100 viagr 100}]
 device preamp_rns  sky130_fd_pr__res_high_po_0p35 [list l $sink_res guard 0]
-device preamp_mnc  sky130_fd_pr__nfet_01v8_lvt [dict merge $cascode {botc 0}]
-device preamp_mpl  sky130_fd_pr__pfet_01v8_lvt [dict merge $load {botc 0}]
-device preamp_mo   sky130_fd_pr__nfet_01v8_lvt [dict merge $follower {nf 1 botc 0 viagl 100 viagr 100}]
-device preamp_mnf  sky130_fd_pr__nfet_01v8     [dict merge $fsink {botc 0 viagl 100 viagr 100}]
 device preamp_unit sky130_fd_pr__nfet_01v8_lvt $unit
 device preamp_srn  sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.15 nf 1 botc 0}
 device preamp_srp  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.35 nf 1 botc 0}
 device preamp_cc   sky130_fd_pr__cap_mim_m3_1 [list w $cc l $cc]
 device preamp_cf   sky130_fd_pr__cap_mim_m3_1 [list w $cf l $cf]
+foreach {cell type p} [list \
+        mnc sky130_fd_pr__nfet_01v8_lvt $cascode  mbt sky130_fd_pr__nfet_01v8 $tail \
+        cb sky130_fd_pr__nfet_01v8 $gatecap  mfs sky130_fd_pr__nfet_01v8 $fsink \
+        sf sky130_fd_pr__nfet_01v8 $fswitch  sxn sky130_fd_pr__nfet_01v8_lvt $xswitch \
+        sxp sky130_fd_pr__pfet_01v8_lvt $pswitch  mnf sky130_fd_pr__nfet_01v8 $osink \
+        mb sky130_fd_pr__nfet_03v3_nvt $pair  mf sky130_fd_pr__nfet_03v3_nvt $native \
+        mbd sky130_fd_pr__pfet_01v8_lvt $mirror  mpl sky130_fd_pr__pfet_01v8_lvt $load \
+        mo sky130_fd_pr__nfet_01v8_lvt $follower] {
+    device preamp_$cell $type [dict merge $p {botc 0}]
+    set kind($cell) [string range $type 14 end]
+    set size($cell) $p
+}
 
 load preamp -silent
 
@@ -104,89 +120,230 @@ foreach x [list [expr {-$xg}] $xg] {
     rect metal1 [expr {$x - 0.115}] [expr {$yrb - 1.8}] [expr {$x + 0.115}] [expr {$ys - $sw / 2.0 - 0.5}]
 }
 
-# ---- cascode, load and compensation, right of the input device, the load in its n-well
-set lw [dict get $load w]
-set pl [expr {[dict get $load l] + 0.29}]
-set cw [dict get $cascode w]
-set pc [expr {[dict get $cascode l] + 0.29}]
-set xcas [expr {$xi + 0.835 + $pl + 0.785}]
-set yl [expr {$yv - $lw / 2.0 + 1.0}]
-set yc [expr {$yfold + $cw / 2.0 - 1.4}]
-set xcc [expr {$xcas + 4.93 + $cc / 2.0}]
-place preamp_mpl $xcas $yl
-place preamp_mnc $xcas $yc
-place preamp_cc $xcc 0
+# vdd and fold on metal2 along the input device
+set x0 [expr {[finger 15] + $sd + 5.4}]     ;# the row's left edge, clear of the sinks' ring
+rect metal2 [expr {-$xi - 5.71}] [expr {$yv - 0.5}] [expr {$x0 - 0.87}] [expr {$yv + 0.5}]
+rect metal2 [expr {[strip 2] - 0.13}] [expr {$yfold - 0.5}] [expr {[strip [expr {$nf - 2}]] + 0.13}] [expr {$yfold + 0.5}]
 
-# load: gates to vbpf, sources to vdd
-rect metal1 [expr {$xcas - $pl + 0.165}] [expr {$yl + $lw / 2.0 + 0.025}] [expr {$xcas + $pl - 0.165}] [expr {$yl + $lw / 2.0 + 0.255}]
-foreach x [list [expr {$xcas - $pl}] [expr {$xcas + $pl}]] {
-    contact via1 [expr {$x - 0.13}] [expr {$yv - 0.4}] [expr {$x + 0.13}] [expr {$yv + 0.4}]
+# ---- right of the input device: one row of devices over a channel
+# Every ring's lower edge sits on yrow. Each terminal drops on metal2 to its net's metal1 track;
+# gates leave their devices sideways on metal1, over the rings, which carry no metal of their own.
+set nets {nsink vdd vss x vcg bd fold bt amp fd1 fd2 nf1 nf2 vfold vfsf vbpf por por_n out}
+set ysink [expr {$ys + $sw / 2.0 + 0.12}]   ;# the sinks' gate line, level with the nsink track
+set k 0
+foreach net $nets {
+    set track($net) [expr {$ysink - 0.7 * $k}]
+    incr k
+}
+set yrow [expr {$ysink + 1.0}]
+
+# ring below the diffusion, strip offset and ring beyond the outer strips, by kind
+array set below {nfet_01v8 0.715 nfet_01v8_lvt 0.715 pfet_01v8_lvt 0.74 nfet_03v3_nvt 0.955}
+array set shift {nfet_01v8 0.155 nfet_01v8_lvt 0.155 pfet_01v8_lvt 0.18 nfet_03v3_nvt 0.155}
+array set beyond {nfet_01v8 0.655 nfet_01v8_lvt 0.655 pfet_01v8_lvt 0.655 nfet_03v3_nvt 0.815}
+array set tapw {nfet_01v8 0.17 nfet_01v8_lvt 0.17 pfet_01v8_lvt 0.17 nfet_03v3_nvt 0.29}
+
+proc drop {net x y} {
+    global track reach
+    via1 $x $y
+    via1 $x $track($net)
+    rect metal2 [expr {$x - 0.13}] [expr {min($y, $track($net))}] [expr {$x + 0.13}] [expr {max($y, $track($net))}]
+    lappend reach($net) $x
 }
 
-# cascode: gates to vcn, sources to fold
-rect metal1 [expr {$xcas - $pc + 0.165}] [expr {$yc + $cw / 2.0 + 0.005}] [expr {$xcas + $pc - 0.165}] [expr {$yc + $cw / 2.0 + 0.235}]
-foreach x [list [expr {$xcas - $pc}] [expr {$xcas + $pc}]] {
-    contact via1 [expr {$x - 0.13}] [expr {$yfold - 0.4}] [expr {$x + 0.13}] [expr {$yfold + 0.4}]
+# place a device with its ring's left edge at x and its lower edge at y; returns its ring's right edge
+proc row_device {name cell x y} {
+    global kind size below beyond at of
+    set p $size($cell)
+    set half [expr {[dict get $p nf] * ([dict get $p l] + 0.29) / 2.0 + $beyond($kind($cell))}]
+    set xc [expr {$x + $half}]
+    set yc [expr {$y + [dict get $p w] / 2.0 + $below($kind($cell))}]
+    place preamp_$cell $xc $yc
+    set at($name) [list $xc $yc $half]
+    set of($name) $cell
+    expr {$xc + $half}
 }
 
-# vdd and fold on metal2
-rect metal2 [expr {-$xi - 5.71}] [expr {$yv - 0.5}] [expr {$xcas + 11.8}] [expr {$yv + 0.5}]
-rect metal2 [expr {[strip 2] - 0.13}] [expr {$yfold - 0.5}] [expr {$xcas + $pc + 0.21}] [expr {$yfold + 0.5}]
-
-# amp on metal3: cascode and load drains, compensation top plate, follower gate
-set yo_gate [expr {-$cc / 2.0 - 1.7}]
-stack13 $xcas [expr {$yc + $cw / 2.0 - 1.25}]
-stack13 $xcas [expr {$yl - $lw / 2.0 + 1.0}]
-rect metal3 [expr {$xcas - 0.2}] [expr {$yo_gate - 0.2}] [expr {$xcas + 0.2}] [expr {$yl - $lw / 2.0 + 1.2}]
-via3 $xcas -3.0
-rect metal4 [expr {$xcas - 0.2}] -3.3 [expr {$xcas + 5.0}] -2.7
-
-# ---- source follower in its own p-well, and its sink
-set ow [dict get $follower w]
-set xo [expr {$xcas + 14.0}]
-set yo [expr {$yo_gate - 7.2}]
-place preamp_mo $xo $yo
-contact deep_nwell [expr {$xo - 2.53}] [expr {$yo - $ow / 2.0 - 2.37}] [expr {$xo + 2.53}] [expr {$yo + $ow / 2.0 + 2.37}]
-contact mcon [expr {$xo - 2.645}] [expr {$yo - $ow / 2.0 + 1.0}] [expr {$xo - 2.475}] [expr {$yo + $ow / 2.0 - 1.0}]
-
-# gate up to amp
-rect metal1 [expr {$xo - 0.15}] [expr {$yo + $ow / 2.0}] [expr {$xo + 0.15}] [expr {$yo_gate + 0.2}]
-stack13 $xo $yo_gate
-rect metal3 [expr {$xcas - 0.2}] [expr {$yo_gate - 0.2}] [expr {$xo + 0.2}] [expr {$yo_gate + 0.2}]
-
-# body to source
-rect metal1 [expr {$xo + 0.105}] [expr {$yo - $ow / 2.0 + 0.1}] [expr {$xo + 0.905}] [expr {$yo - $ow / 2.0 + 0.6}]
-
-# drain and the n-well ring to vdd
-rect metal2 [expr {$xo - 2.8}] [expr {$yo + 2.8}] [expr {$xo - 2.2}] [expr {$yv + 0.5}]
-via1 [expr {$xo - 2.56}] [expr {$yo + 3.0}]
-via1 [expr {$xo - 0.22}] [expr {$yo + 3.0}]
-rect metal2 [expr {$xo - 2.8}] [expr {$yo + 2.85}] [expr {$xo - 0.05}] [expr {$yo + 3.15}]
-
-set nw [dict get $fsink w]
-set pn [expr {[dict get $fsink l] + 0.29}]
-set xn [expr {$xo + 9.5}]
-set xv [expr {$xn + 6.9}]                   ;# vss riser's right edge
-place preamp_mnf $xn $yo
-
-# sink: gates to vfsf, sources and guard ring to vss, drains to out
-rect metal1 [expr {$xn - 2 * $pn + 0.165}] [expr {$yo + $nw / 2.0 + 0.005}] [expr {$xn + 2 * $pn - 0.165}] [expr {$yo + $nw / 2.0 + 0.235}]
-foreach dx [list [expr {-2 * $pn - 0.57}] [expr {-2 * $pn}] 0 [expr {2 * $pn}] [expr {2 * $pn + 0.57}]] {
-    via1 [expr {$xn + $dx}] [expr {$yo + 2.5}]
+# strip k of a placed device to a net; a lift staggers the vias of short channels,
+# and a negative one runs the strip down over the ring first
+proc strip_to {name k net {lift 0}} {
+    global kind size shift at of
+    lassign $at($name) xc yc
+    set cell $of($name)
+    set p $size($cell)
+    set x [expr {$xc + ($k - [dict get $p nf] / 2.0) * ([dict get $p l] + 0.29)}]
+    set y0 [expr {$yc - [dict get $p w] / 2.0 - $shift($kind($cell))}]
+    set y [expr {$y0 + 0.2 + $lift}]
+    if {$lift < 0} { rect metal1 [expr {$x - 0.115}] [expr {$y - 0.13}] [expr {$x + 0.115}] [expr {$y0 + 0.1}] }
+    drop $net $x $y
 }
-foreach dx [list [expr {-$pn}] $pn] {
-    via1 [expr {$xn + $dx}] [expr {$yo - 3.0}]
-}
-via1 [expr {$xo + 0.22}] [expr {$yo - 3.0}]
-rect metal2 [expr {$xo + 0.05}] [expr {$yo - 3.18}] [expr {$xn + $pn + 0.18}] [expr {$yo - 2.82}]
-rect metal2 [expr {$xn - 2 * $pn - 0.75}] [expr {$yo + 2.32}] $xv [expr {$yo + 2.68}]
 
-# compensation bottom plate and the follower's sink to the resistors' vss
-rect metal3 [expr {$xn - 0.2}] [expr {$yo + 2.2}] [expr {$xn + 0.2}] [expr {-$cc / 2.0 + 0.1}]
-via2 $xn [expr {$yo + 2.5}]
-rect metal2 [expr {$xv - 0.8}] [expr {$yrb - 2.15}] $xv [expr {$yo + 2.68}]
-rect metal2 [expr {$xg - 0.2}] [expr {$yrb - 2.15}] $xv [expr {$yrb - 1.45}]
-via1 $xg [expr {$yrb - 1.8}]
+# gate contacts of fingers j1 to j2 joined and led out to one side
+proc gate_to {name j1 j2 side net} {
+    global kind size at of
+    lassign $at($name) xc yc half
+    set cell $of($name)
+    set p $size($cell)
+    set pitch [expr {[dict get $p l] + 0.29}]
+    set nf [dict get $p nf]
+    set y1 [expr {$yc + [dict get $p w] / 2.0 + ($kind($cell) eq "pfet_01v8_lvt" ? 0.025 : 0.005)}]
+    set xa [expr {$xc + ($j1 - $nf / 2.0) * $pitch + 0.165}]
+    set xb [expr {$xc + ($j2 + 1 - $nf / 2.0) * $pitch - 0.165}]
+    if {$side eq "right"} {
+        set xg [expr {$xc + $half + 0.45}]
+        set xb [expr {$xg + 0.13}]
+    } else {
+        set xg [expr {$xc - $half - 0.45}]
+        set xa [expr {$xg - 0.13}]
+    }
+    rect metal1 $xa $y1 $xb [expr {$y1 + 0.23}]
+    drop $net $xg [expr {$y1 + 0.115}]
+}
+
+# the ring's left side to a net
+proc ring_to {name net} {
+    global kind tapw at of yrow
+    lassign $at($name) xc yc half
+    set x [expr {$xc - $half + $tapw($kind($of($name))) / 2.0}]
+    contact mcon [expr {$x - 0.085}] [expr {$yrow + 0.35}] [expr {$x + 0.085}] [expr {$yrow + 0.95}]
+    drop $net $x [expr {$yrow + 0.65}]
+}
+
+# ---- NMOS: cascode, regulator tail and gate capacitors, follower sinks and switches, output sink
+set x [expr {$x0 + 0.5}]
+foreach {name cell} {mnc mnc mbt mbt cb cb mfs1 mfs mfs2 mfs sf1 sf sf2 sf sxn sxn mnf mnf} {
+    set x [expr {[row_device $name $cell $x $yrow] + 1.0}]
+}
+foreach name {mnc mbt cb mfs1 mfs2 sf1 sf2 sxn mnf} { ring_to $name vss }
+strip_to mnc 0 fold
+strip_to mnc 1 x
+strip_to mnc 2 fold
+gate_to mnc 0 1 right vcg
+strip_to mbt 0 bt
+strip_to mbt 1 vss
+strip_to mbt 2 bt
+gate_to mbt 0 1 right vfsf
+foreach k {0 1 2} { strip_to cb $k vss }
+gate_to cb 0 1 right vcg
+foreach n {1 2} {
+    strip_to mfs$n 0 fd$n
+    strip_to mfs$n 1 nf$n
+    gate_to mfs$n 0 0 right nsink
+    strip_to sf$n 0 amp
+    strip_to sf$n 1 fd$n 0.4
+    gate_to sf$n 0 0 right por_n
+}
+strip_to sxn 0 x -0.96
+strip_to sxn 1 amp
+gate_to sxn 0 0 right por
+foreach k {0 2 4} { strip_to mnf $k vss }
+foreach k {1 3} { strip_to mnf $k out }
+gate_to mnf 0 3 right vfsf
+
+# ---- natives, thick oxide, apart from the thin devices
+set x [expr {$x + 1.5}]
+set x [expr {[row_device mb mb $x $yrow] + 1.0}]
+set x [expr {[row_device mf mf $x $yrow] + 1.0}]
+ring_to mb vss
+ring_to mf vss
+strip_to mb 0 bd
+strip_to mb 1 bt
+strip_to mb 2 vcg
+gate_to mb 0 0 left vfold
+gate_to mb 1 1 right fold
+for {set k 0} {$k <= 16} {incr k} { strip_to mf $k [expr {$k % 2 ? "amp" : "vdd"}] }
+gate_to mf 0 15 right x
+
+# ---- PMOS in one n-well: transmission-gate half, regulator mirror, load
+set x [expr {$x + 2.5}]
+set xw1 [expr {$x - 0.5}]
+foreach {name cell} {sxp sxp mbd mbd mpl mpl} {
+    set x [expr {[row_device $name $cell $x $yrow] + 1.0}]
+}
+rect nwell $xw1 [expr {$yrow - 0.18}] [expr {$x - 0.5}] [expr {[lindex $at(mbd) 1] + [dict get $mirror w] / 2.0 + 1.2}]
+foreach name {sxp mbd mpl} { ring_to $name vdd }
+strip_to sxp 0 x
+strip_to sxp 1 amp
+gate_to sxp 0 0 right por_n
+strip_to mbd 0 bd
+strip_to mbd 1 vdd
+strip_to mbd 2 vcg
+gate_to mbd 0 1 right bd
+foreach k {0 2 4 6} { strip_to mpl $k vdd }
+foreach k {1 3 5} { strip_to mpl $k x }
+gate_to mpl 0 5 right vbpf
+
+# ---- output follower in a p-well of its own, body on its source
+set x [expr {$x + 5.0}]
+set ybox [expr {$yrow + 0.2}]
+set xbox $x
+set x [expr {[row_device mo mo [expr {$x + 1.655}] [expr {$ybox + 1.655}]] + 1.655}]
+lassign $at(mo) xc yc
+contact deep_nwell $xbox $ybox $x [expr {$yc + [dict get $follower w] / 2.0 + 0.715 + 1.655}]
+contact mcon [expr {$xbox - 0.115}] [expr {$ybox + 1.0}] [expr {$xbox + 0.055}] [expr {$ybox + 2.0}]
+drop vdd [expr {$xbox - 0.03}] [expr {$ybox + 1.5}]
+set xm [expr {$xc - [lindex $at(mo) 2] + 0.085}]
+contact mcon [expr {$xm - 0.085}] [expr {$ybox + 2.0}] [expr {$xm + 0.085}] [expr {$ybox + 2.6}]
+drop out $xm [expr {$ybox + 2.3}]
+strip_to mo 0 vdd
+strip_to mo 1 out 0.4
+gate_to mo 0 0 right amp
+set xe [expr {$x + 2.0}]
+
+# ---- channel ends: Cc, the follower sinks' resistors, vss from below
+set yres [expr {$track(out) - 2.0 - $sink_res / 2.0 - 1.65}]
+set yfb [expr {$yres - $sink_res / 2.0 - 1.35}]
+foreach n {1 2} xr [list [expr {$xe + 2.0}] [expr {$xe + 4.0}]] {
+    place preamp_rns $xr $yres
+    drop nf$n $xr [expr {$yres + $sink_res / 2.0 + 1.65}]
+    rect metal1 [expr {$xr - 0.125}] [expr {$yrb - 1.8}] [expr {$xr + 0.125}] $yfb
+}
+rect metal1 $xg [expr {$yrb - 2.05}] [expr {$xe + 4.5}] [expr {$yrb - 1.55}]
+drop vss [expr {$xe + 0.5}] [expr {$yrb - 1.8}]
+
+set xcc [expr {$xe + 6.0 + $cc / 2.0}]
+set ycc [expr {$track(fd1)}]
+place preamp_cc $xcc $ycc
+set xb [expr {$xcc + $cc / 2.0 + 1.5}]
+stack13 $xb $track(vss)
+rect metal3 $xcc [expr {$track(vss) - 0.25}] [expr {$xb + 0.2}] [expr {$track(vss) + 0.25}]
+lappend reach(vss) $xb
+rect metal4 [expr {$xe + 1.3}] [expr {$ycc - 0.5}] $xcc [expr {$ycc + 0.5}]
+set xt [expr {$xe + 1.5}]
+via3 $xt $ycc
+rect metal3 [expr {$xt - 0.25}] [expr {$ycc - 0.25}] [expr {$xt + 0.25}] $track(x)
+stack13 $xt $track(x)
+lappend reach(x) $xt
+
+# ---- joins to the left: fold and nsink over the sinks' ring on metal3, vdd down from the input's line
+set xj [expr {$x0 - 3.5}]
+via2 [expr {[finger 15] + $sd}] [expr {$ys + 1.75}]
+stack13 [finger 15] $ysink
+foreach {net y0 xin} [list fold [expr {$ys + 1.75}] [expr {[finger 15] + $sd}] nsink $ysink [finger 15]] {
+    stack13 $xj $track($net)
+    rect metal3 [expr {$xin - 0.2}] [expr {$y0 - 0.2}] [expr {$xj + 0.2}] [expr {$y0 + 0.2}]
+    rect metal3 [expr {$xj - 0.2}] [expr {min($y0, $track($net)) - 0.2}] [expr {$xj + 0.2}] [expr {max($y0, $track($net)) + 0.2}]
+    lappend reach($net) $xj
+}
+via1 [expr {$x0 - 1.0}] $track(vdd)
+rect metal2 [expr {$x0 - 1.13}] $track(vdd) [expr {$x0 - 0.87}] $yv
+lappend reach(vdd) [expr {$x0 - 1.0}]
+
+# por and por_n over the input device on metal3, from the reset switches
+foreach {net xs y} [list por -18.0 [expr {$yg + 3.6}] por_n -22.0 [expr {$yg + 4.4}]] xv [list [expr {$x0 - 2.4}] [expr {$x0 - 1.7}]] {
+    stack13 $xs $y
+    rect metal3 [expr {$xs - 0.2}] [expr {$y - 0.2}] [expr {$xv + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$xv - 0.2}] [expr {$track($net) - 0.2}] [expr {$xv + 0.2}] [expr {$y + 0.2}]
+    stack13 $xv $track($net)
+    lappend reach($net) $xv
+}
+rect metal1 -22.155 [expr {$yg + 3.8}] -21.845 [expr {$yg + 4.6}]
+
+# tracks
+foreach net $nets {
+    rect metal1 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}] [expr {$track($net) - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}] [expr {$track($net) + 0.15}]
+}
 
 # ---- feedback: Rf between two dummies in a deep n-well of its own, left of the input device
 # unit geometry: strip centres, diffusion, gate line and source line
@@ -208,9 +365,6 @@ rect metal2 [expr {$xf - $sc - 0.13}] [expr {$yf - 0.155}] [expr {$xf - $sc + 0.
 rect metal2 [expr {$xf - $sc - 0.13}] [expr {$yg + 0.025}] [expr {-$xi + 3.34}] [expr {$yg + 0.5}]
 via1 [expr {-$xi + 3.09}] [expr {$yg + 0.2625}]
 
-# gate: vgrf on metal3, up to the copies
-stack13 $xf [expr {$yf + $ygl}]
-
 # n-tap ring to vdd
 contact mcon [expr {$xrr - 0.085}] [expr {$yv - 0.4}] [expr {$xrr + 0.085}] [expr {$yv + 0.4}]
 via1 $xrr $yv
@@ -219,7 +373,7 @@ via1 $xrr $yv
 set xb [expr {$xf + $pitch + $ul / 2.0}]
 set xw [expr {-$xi - 3.41}]
 stack13 $xb [expr {$yf + $ybl}]
-set xc $xf
+set xc [expr {$xf - 0.8}]
 set ycf [expr {$yf - 10.0}]
 place preamp_cf $xc $ycf
 rect metal3 [expr {$xc + $cf / 2.0 + 0.54}] [expr {$ycf - 0.2}] [expr {$xb + 0.2}] [expr {$ycf + 0.2}]
@@ -245,73 +399,20 @@ via1 -18.22 [expr {$yg + 2.445}]
 rect metal1 -22.155 [expr {$yg + 2.4}] -21.845 [expr {$yg + 3.8}]
 rect metal1 -18.145 [expr {$yg + 3.0}] -17.855 [expr {$yg + 3.8}]
 
-# ---- pole-zero copies: rows of units between two dummies, in one deep n-well
-# Copy B sits in the middle of the top row, the spare slots at the end of the bottom row.
-set nrows [expr {($copies + $per_row - 1) / $per_row}]
-set spare [expr {$nrows * $per_row - $copies}]
-set nslot [expr {$per_row + 2}]
-set rowpitch [expr {$uw + 2 * ($edge - 1.03) + 0.9}]
-set xa [expr {$xf - $pitch}]
-set ya [expr {$yg + 7.785 + $edge - $yb}]   ;# deep n-well 4.5 um above the switches' n-well
-set rows [list "d[string repeat u [expr {$per_row - $spare}]][string repeat d [expr {$spare + 1}]]"]
-for {set r 1} {$r < $nrows} {incr r} { lappend rows "d[string repeat u $per_row]d" }
-unit_block preamp_unit $xa $ya $uw $ul $pitch $edge $rowpitch $rows
-set xz [expr {$xa + ($nslot - 1) * $pitch}] ;# right dummies' centre
-set ib [expr {1 + $per_row / 2}]            ;# copy B's slot
-set xpzb [expr {$xa + $ib * $pitch}]
-set ytop [expr {$ya + ($nrows - 1) * $rowpitch}]
-
-set r 0
-foreach row $rows {
-    set y [expr {$ya + $r * $rowpitch}]
-    for {set i 0} {$i < $nslot} {incr i} {
-        set x [expr {$xa + $i * $pitch}]
-        if {[string index $row $i] ne "u" || ($r == $nrows - 1 && $i == $ib)} continue
-        via1 [expr {$x - $sc}] [expr {$y - 0.155}]
-        rect metal2 [expr {$x - $sc - 0.13}] [expr {$y + $yb - 0.935}] [expr {$x - $sc + 0.13}] [expr {$y - 0.155}]
-    }
-    # pz line, vgrf and amp trunks
-    rect metal2 [expr {$xf - $sc - 0.13}] [expr {$y + $yb - 0.935}] [expr {$xz + 0.13}] [expr {$y + $yb - 0.635}]
-    stack13 $xf [expr {$y + $ygl}]
-    stack13 [expr {$xz + $ul / 2.0}] [expr {$y + $ybl}]
-    incr r
-}
-rect metal2 [expr {$xz - 0.13}] [expr {$ya + $yb - 0.935}] [expr {$xz + 0.13}] [expr {$ytop + $yb - 0.635}]
-rect metal3 [expr {$xf - 0.2}] [expr {$yf + $ygl}] [expr {$xf + 0.2}] [expr {$ytop + $ygl}]
-rect metal3 [expr {$xz + $ul / 2.0 - 0.2}] [expr {$ya + $ybl}] [expr {$xz + $ul / 2.0 + 0.2}] [expr {$ytop + $ybl}]
-
-# copy B's drain up out of the block
-set yzb [expr {$ytop + $yt + $edge + 1.3}]
-via1 [expr {$xpzb - $sc}] [expr {$ytop - 0.155}]
-rect metal2 [expr {$xpzb - $sc - 0.13}] [expr {$ytop - 0.155}] [expr {$xpzb - $sc + 0.13}] $yzb
-
-# amp up from the cascode to the trunk
-rect metal3 [expr {$xcas - 0.2}] 1.0 [expr {$xcas + 0.2}] [expr {$ya + $ybl + 0.2}]
-rect metal3 [expr {$xcas - 0.2}] [expr {$ya + $ybl - 0.2}] [expr {$xz + $ul / 2.0 + 0.2}] [expr {$ya + $ybl + 0.2}]
-
-# n-tap ring to vdd, down to the input device's vdd line
-set xd [expr {-$xi - 3.91}]
-set yd [expr {$ya + $yb - $edge - 0.03}]
-contact mcon [expr {$xd - 0.3}] [expr {$yd - 0.085}] [expr {$xd + 0.3}] [expr {$yd + 0.085}]
-rect metal1 [expr {$xd - 0.115}] $yv [expr {$xd + 0.115}] $yd
-via1 $xd $yv
-
 # ---- ports, in the schematic's order
 label_port in    metal1 0 [expr {$yg + 0.26}] 1
-label_port amp   metal3 $xcas [expr {$yo_gate + 2.8}] 2
+label_port amp   metal1 [lindex $reach(amp) 0] $track(amp) 2
 label_port fb    metal2 -25.0 [expr {$yg + 2.15}] 3
-label_port out   metal2 [expr {$xo + 5.0}] [expr {$yo - 3.0}] 4
-label_port pz    metal2 $xz [expr {$ya + $rowpitch / 2.0}] 5
-label_port pzb   metal2 [expr {$xpzb - $sc}] [expr {$yzb - 0.2}] 6
-label_port vgrf  metal1 [expr {$xf + 1.0}] [expr {$yf + $ygl}] 7
-label_port nsink metal1 0 [expr {$ys + $sw / 2.0 + 0.12}] 8
-label_port vbpf  metal1 $xcas [expr {$yl + $lw / 2.0 + 0.14}] 9
-label_port vcn   metal1 $xcas [expr {$yc + $cw / 2.0 + 0.12}] 10
-label_port vfsf  metal1 $xn [expr {$yo + $nw / 2.0 + 0.12}] 11
-label_port por   metal1 -18.0 [expr {$yg + 3.6}] 12
-label_port por_n metal1 -22.0 [expr {$yg + 3.6}] 13
-label_port vdd   metal2 0 $yv 14
-label_port vss   metal1 0 [expr {$yrb - 1.8}] 15
+label_port out   metal1 [lindex $reach(out) 0] $track(out) 4
+label_port vgrf  metal1 [expr {$xf + 1.0}] [expr {$yf + $ygl}] 5
+label_port nsink metal1 0 $ysink 6
+label_port vbpf  metal1 [lindex $reach(vbpf) 0] $track(vbpf) 7
+label_port vfold metal1 [lindex $reach(vfold) 0] $track(vfold) 8
+label_port vfsf  metal1 [lindex $reach(vfsf) 0] $track(vfsf) 9
+label_port por   metal1 -18.0 [expr {$yg + 3.6}] 10
+label_port por_n metal1 -22.0 [expr {$yg + 3.6}] 11
+label_port vdd   metal2 0 $yv 12
+label_port vss   metal1 0 [expr {$yrb - 1.8}] 13
 
 select top cell
 gds write preamp.gds

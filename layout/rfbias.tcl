@@ -2,13 +2,14 @@
 #
 # Replica units: the preamplifier's Rf device, 4.0 um pitch, diffusion 2.0 um from the deep
 # n-well's edge (0.97 um from the p-well's n-well edge) on every side; the preamplifier draws
-# Rf and its pole-zero copies with the same two numbers.
+# Rf's row with the same two numbers.
 
 set pitch 4.0
 set edge 2.0
 set unit {w 1.26 l 3 nf 1 guard 0 topc 1 botc 0}
 set units 10
-set copy {w 4 l 1}          ;# input-node copy, one finger
+set copy {w 7 l 1}          ;# input-node copy, one finger
+set load {w 8 l 2}          ;# buffer mirror, one finger each side
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -17,7 +18,7 @@ device rfbias_unit   sky130_fd_pr__nfet_01v8_lvt $unit
 device rfbias_mirror sky130_fd_pr__nfet_01v8     {w 2 l 2 nf 2 guard 1 topc 1 botc 0 viagb 100}
 device rfbias_tail   sky130_fd_pr__nfet_01v8     {w 2 l 4 nf 1 guard 1 topc 1 botc 0 viagb 100}
 device rfbias_pair   sky130_fd_pr__nfet_01v8_lvt {w 4 l 2 nf 2 guard 1 topc 1 botc 0 viagb 100}
-device rfbias_load   sky130_fd_pr__pfet_01v8_lvt {w 2 l 2 nf 2 guard 1 topc 0 botc 1 viagt 100}
+device rfbias_load   sky130_fd_pr__pfet_01v8_lvt [dict merge $load {nf 2 guard 1 topc 0 botc 1 viagt 100}]
 device rfbias_copy   sky130_fd_pr__pfet_01v8_lvt [dict merge $copy {nf 1 guard 1 topc 0 botc 1 viagt 100}]
 
 load rfbias -silent
@@ -90,7 +91,8 @@ set cs [expr {[dict get $copy l] / 2.0 + 0.145}]
 set xc [expr {$xr + 5.03 + $cs + 0.835}]
 set yc [expr {$ybl + $cw / 2.0 + 0.14}]
 set xl [expr {$xc + 1.7}]
-set yl [expr {$yp + 0.5}]
+set lw [dict get $load w]
+set yl [expr {$yp + 1.5 - $lw / 2.0}]     ;# drains reach the pair's vgrf strap
 place rfbias_copy $xc $yc
 place rfbias_load $xl $yl
 
@@ -99,15 +101,15 @@ rect metal1 [expr {$xe + $ul / 2.0}] [expr {$ybl - 0.15}] [expr {$xc - 0.2}] [ex
 rect metal1 [expr {$xc - $cs - 0.115}] [expr {$yc - $cw / 2.0 - 0.255}] [expr {$xc - 0.3}] [expr {$yc - $cw / 2.0 + 0.2}]
 
 # load: gates joined, left drain to them (bd), middle strip to the ring
-rect metal1 [expr {$xl - 2.125}] [expr {$yl - 1.255}] [expr {$xl + 2.125}] [expr {$yl - 1.025}]
-rect metal1 [expr {$xl - 2.405}] [expr {$yl - 1.255}] [expr {$xl - 2.1}] [expr {$yl - 0.8}]
-rect metal1 [expr {$xl - 0.115}] [expr {$yl + 1.1}] [expr {$xl + 0.115}] [expr {$yl + 1.6}]
+rect metal1 [expr {$xl - 2.125}] [expr {$yl - $lw / 2.0 - 0.255}] [expr {$xl + 2.125}] [expr {$yl - $lw / 2.0 - 0.025}]
+rect metal1 [expr {$xl - 2.405}] [expr {$yl - $lw / 2.0 - 0.255}] [expr {$xl - 2.1}] [expr {$yl - $lw / 2.0 + 0.2}]
+rect metal1 [expr {$xl - 0.115}] [expr {$yl + $lw / 2.0 + 0.1}] [expr {$xl + 0.115}] [expr {$yl + $lw / 2.0 + 0.6}]
 
 # bd: the pair's left drain to the load's gates
 via1 [expr {$xp - 2.29}] [expr {$yp - 1.5}]
-via1 [expr {$xl - 1.5}] [expr {$yl - 1.14}]
+via1 [expr {$xl - 1.5}] [expr {$yl - $lw / 2.0 - 0.14}]
 rect metal2 [expr {$xp - 2.42}] [expr {$yp - 1.63}] [expr {$xl - 1.37}] [expr {$yp - 1.37}]
-rect metal2 [expr {$xl - 1.63}] [expr {$yp - 1.63}] [expr {$xl - 1.37}] [expr {$yl - 1.14}]
+rect metal2 [expr {$xl - 1.63}] [expr {$yp - 1.63}] [expr {$xl - 1.37}] [expr {$yl - $lw / 2.0 - 0.14}]
 
 # vgrf: the pair's right drain to the load's right drain
 via1 [expr {$xp + 2.29}] [expr {$yp + 0.8}]
@@ -120,7 +122,7 @@ set yvdd [expr {max($ytr, $yc + $cw / 2.0 + 0.655)}]    ;# clear of the copy's s
 rect metal1 [expr {$xr - 0.8}] [expr {$ytr - 0.115}] [expr {$xr - 0.5}] [expr {$yvdd + 0.115}]
 rect metal1 [expr {$xr - 0.8}] [expr {$yvdd - 0.115}] [expr {$xl + 1.8}] [expr {$yvdd + 0.115}]
 rect metal1 [expr {$xc - 0.15}] [expr {$yc + $cw / 2.0 + 0.6}] [expr {$xc + 0.15}] $yvdd
-rect metal1 [expr {$xl + 1.5}] [expr {$yl + 1.6}] [expr {$xl + 1.8}] $yvdd
+rect metal1 [expr {$xl + 1.5}] [expr {$yl + $lw / 2.0 + 0.6}] [expr {$xl + 1.8}] $yvdd
 
 # ---- ports, in the schematic's order
 label_port vgrf metal2  [expr {$xe + 8.0}] [expr {$yp + 0.8}] 1
