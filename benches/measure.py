@@ -253,7 +253,6 @@ BUDGET_GROUPS = (
     ("input", ".xpre.xm1."),
     ("rf", ".xpre.xrf."),
     ("folding_sinks", ".xpre.xmns", ".xpre.xrns"),
-    ("pole_zero", ".xpre.xpza", ".xpre.xpzb", ".xslow.xpzm", ".xslow.xry"),
     ("preamp_other", ".xpre."),
     ("preamp_bias", ".xpbias."),
     ("replica", ".xrf."),

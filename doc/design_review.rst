@@ -280,3 +280,152 @@ loop with the reset switch closed, the switch devices alone at ff_hot).
      - risk (CI time)
      - Noise held for 50 ns instead of 10 ns; the quiet run's source sets no time points.
      - The time that ``.ci/run`` prints.
+
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was then read with its operating points saved (loop gain from the Tian
+probe, V_DS against V_DSAT for every device, the baseline bench's tail, the layout's extraction,
+the README's commands in a fresh clone). E1 to E10 are those findings. E4 and E8 to E10 are not
+covered by this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Loop gain at 100 kHz with 7 pF of 22.7 dB at tt and 11.8 dB at ff_hot; the load 85 mV and
+       the sinks 28 mV above saturation at ff_hot.
+     - blocking (margin)
+     - Regulated cascode held at a reference that tracks the sinks' poly, long weak-inversion
+       load, native buffer to ``amp``, Cc at a 14 um MIM, Cf raised to 150 fF.
+     - Row ``preamp_loop_gain`` (at least 30 dB at every corner, ``loop`` bench); rows
+       ``preamp_phase_margin`` in both configurations. The 122 keV linearity part is listed in
+       ``signoff/pending`` with E3.
+   * - E2
+     - Slow shaper tail 9 mV above V_DSAT at ss_cold, fast tail 23 mV, discriminator tail
+       59 mV, sinks 28 mV and load 85 mV at ff_hot.
+     - blocking (margin)
+     - PMOS-input OTAs in both shapers, a wider discriminator pair and tail, the preamplifier of
+       E1.
+     - ``headroom`` bench, row ``saturation_margin`` (at least 100 mV at every corner, both
+       leakages, vref 0.63 to 0.67 V).
+   * - E3
+     - The slow pulse undershoots by 10 to 30% for tens of microseconds.
+     - blocking (rate)
+     - Not fixed. Three tracking-copy networks were tried (design notes, Pole-zero
+       cancellation); the best met the rows at nominal but its anchor loop was not stable (Q1).
+     - ``baseline`` bench with the leakage stepped inside the run: rows
+       ``slow_undershoot_*``, ``slow_pileup_*`` and ``slow_linearity_*`` at both leakages, all
+       listed in ``signoff/pending``; ``slow_baseline_shift`` met.
+   * - E4
+     - Pulses a few mV above the trimmed trip point do not fire; the ramp misreads trip points.
+     - blocking (threshold)
+     - Not covered yet.
+     - None yet. The wider pair of E2 slows the comparator further, so the fast gain was raised
+       to keep a power-up deposit firing at ss_cold (design notes).
+   * - E5
+     - Rf makes 3.3 times the leakage's noise and the sinks 16%; ENC 166.7 e- at tt.
+     - margin
+     - Rf at a larger V_DS (30 mV at tt), sinks at 0.37 V of poly.
+     - ``make budget`` table in the design notes; stretch row ``enc_typical`` listed in
+       ``signoff/pending`` with its best figure.
+   * - E6
+     - Rf was not drawn in the replica units' surroundings.
+     - matching
+     - Rf is the middle of a dummy, Rf, dummy row at the replica's 4.0 um pitch and 2.0 um from
+       its deep n-well's edge, as every replica unit.
+     - LVS of ``preamp`` and ``rfbias``; the layout scripts state the pitch and well distance.
+   * - E7
+     - ``make typical``, ``make test`` and ``make layout`` failed in a fresh clone; ``CD`` and
+       ``LINE`` were not checked.
+     - new user
+     - Targets depend on the logic, the drawing and the Python environment; settings are
+       checked before any run; ``make layout`` runs the cells' configurations.
+     - ``tests/test_make.py``; the two commands run in a fresh clone with an empty HOME.
+   * - E8
+     - The model agrees with the transistors by construction.
+     - blocking (model)
+     - Not covered yet.
+     - None yet.
+   * - E9
+     - The binding ENC figure has no known-answer test.
+     - false pass
+     - Not covered yet.
+     - None yet.
+   * - E10
+     - The datasheet lacks pins, conditions and an example top level.
+     - datasheet
+     - Not covered yet.
+     - None yet.
+
+Review of the margin changes
+----------------------------
+
+The changes above, with the pole-zero network of the third attempt still in, were read against
+the specification by a reviewer who had no part in them, with runs of their own (Tian probes of
+the pole-zero anchor and the vgrf buffer, transients of 3 to 12 ms, mismatch samples).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The pole-zero anchor loop had 2.6 deg of phase margin at tt and 0.5 nA; one deposit rang
+       at 967 Hz for about 7 ms.
+     - blocking
+     - The pole-zero network was taken out.
+     - E3 rows in ``signoff/pending``; design notes.
+   * - Q2
+     - The baseline bench started each leakage from its own operating point, so the baseline
+       shift row could not fail.
+     - blocking
+     - The leakage is stepped inside one run again, and the shift is read 360 us later.
+     - ``baseline`` bench, row ``slow_baseline_shift``.
+   * - Q3
+     - A leakage step moved the slow baseline by up to 55 mV with the pole-zero network.
+     - blocking
+     - Network taken out.
+     - ``baseline`` bench.
+   * - Q4
+     - Slow peaking 1.49 us at ff_hot after the slow shaper's resistors were shortened.
+     - blocking
+     - Resistor unit restored and Cf raised to 150 fF (design notes).
+     - Rows ``slow_peaking``, ``slow_peaking_mismatch``, ``slow_peaking_high_leakage``.
+   * - Q5
+     - The pole-zero mirror was in triode at ff_hot with 0.05 nA.
+     - blocking
+     - Network taken out.
+     - None needed.
+   * - Q6
+     - The undershoot figure was blind to an over-cancelled tail.
+     - blocking
+     - The tail figure takes the dip and any late rise.
+     - ``test_baseline_tail_counts_either_sign``.
+   * - Q7, Q8, Q9
+     - The pole-zero set switch disturbed the trim; without a calibration the network took
+       milliseconds to settle; a slow leakage ramp upset it.
+     - blocking, risk
+     - Network taken out.
+     - None needed.
+   * - Q10
+     - The headroom rules left out devices the pole-zero network needed saturated.
+     - risk
+     - Those devices are gone; the rules for the rest are stated in the design notes.
+     - ``tests/test_headroom.py``.
+   * - Q11, Q12
+     - A bench comment and several document figures described the network inaccurately.
+     - minor
+     - Network and its comments taken out; documents rewritten from the final runs.
+     - This table and the design notes.

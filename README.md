@@ -71,9 +71,16 @@ and the three attempts. Rows not met and parts not built yet are listed in `sign
 
 | cell | what | area | its own sign-off |
 |---|---|---|---|
-| `preamp` | input device (40 fingers of 20/1 and two dummies), folding sinks, cascode, load, Cc, Cf (MIM), Rf and the follower in deep n-well, reset switch | 7997 um2 | `signoff/preamp.toml`: phase margin 85 to 102 deg, 1 to 7 pF, three corners, extracted |
-| `pbias` | bias reference, the four filtered bias lines and their start-up bypass | 13272 um2 | drawn and checked in `signoff/preamp.toml` |
-| `rfbias` | input-node copy and 20 replica units of Rf with two dummies, in deep n-well | 1200 um2 | `signoff/rfbias.toml`: vgrf settles 36 to 63 us after the supply ramp, extracted |
+| `preamp` | input device (40 fingers of 20/1 and two dummies), folding sinks, regulated cascode, load, native buffer, Cc, Cf (MIM), Rf as the middle of a dummy, Rf, dummy row in deep n-well, reset switches, follower | 25258 um2 | `signoff/preamp.toml`: phase margin at 1 to 7 pF at three corners, extracted |
+| `pbias` | sink, load and folding-node references, the four filtered bias lines and their start-up bypass | 19979 um2 | drawn and checked in `signoff/preamp.toml` |
+| `rfbias` | input-node copy, 10 replica units of Rf with a dummy at each end in deep n-well, unity buffer to vgrf | 1309 um2 | `signoff/rfbias.toml`: vgrf settling after the supply ramp, extracted |
+
+The channel has 46538 um2 of drawn analog core; the shapers and the discriminator are not drawn
+yet. Rf and the replica units are the same device at the same 4.0 um pitch, each 2.0 um from its
+deep n-well's edge, so that Rf sees what an inner replica unit sees. `rfbias` is to be placed
+beside `preamp`, with its replica row parallel to Rf's row and within 100 um of it. The kit's
+models have no well-proximity or gradient terms, so this distance is a layout rule, not a
+simulated figure.
 
 ![preamp](doc/preamp.png)
 ![pbias](doc/pbias.png)
@@ -93,12 +100,15 @@ runs at every corner and at 0.05 and 0.5 nA.
 |---|---|
 | supply and bias currents ramp up | 0 to 10 us |
 | `por_n` and `rst_n` held low | until 50 us (at least 40 us with the supply in range) |
-| `start` pulse, 1 us | 200 us or later |
+| `start` pulse, 1 us | 650 us or later |
 | calibration done | about 30 us after `start` |
 
-`amp` and the fast baseline settle within about 100 us of the release of `por_n`; the bench holds
-the fast baseline at `start` within 0.3 mV of its settled value. After a later `rst_n` alone, a new
-`start` may follow 2 us after its release, because the analog part is not disturbed.
+`amp` takes about 600 us after the release of `por_n` to come within 5 mV of its settled level,
+because the followers' sinks switch on at the release and `amp` returns from an overshoot of
+about 18 mV with a time constant near 200 us. The bench holds `amp` and the bias lines within
+5 mV, and the fast baseline within 0.3 mV, of their settled values at `start`. After a later
+`rst_n` alone, a new `start` may follow 2 us after its release, because the analog part is not
+disturbed.
 
 ## Noise model
 

@@ -166,6 +166,21 @@ Rf's noise current at 20, 80 and 300 kHz is 1.06 (tt), 0.97 (ss_cold) and 1.12 (
 2 q (I_F + I_R) at its V_DS of 17, 12 and 22 mV, and flat across the three frequencies. The kit
 gives it shot noise at this bias, not the 1.4 to 1.8 times that the plan allowed for.
 
+After the margin work (regulated cascode, sinks at 0.37 V, Rf at a larger V_DS, PMOS-input
+shapers) the same command gives the table below. Rf's noise is 1.21, 1.17 and 1.23 times
+2 q (I_F + I_R) at V_DS of 30, 26 and 34 mV.
+
+| block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input device | 49.7% | 42.0% | 55.0% |
+| Rf | 12.2% | 18.5% | 7.5% |
+| folding sinks and their resistors | 11.8% | 7.5% | 16.1% |
+| rest of the preamplifier (load, regulated cascode, buffer, follower) | 4.3% | 3.7% | 4.6% |
+| preamplifier bias and filters | 2.8% | 1.8% | 2.9% |
+| replica bias | 0.4% | 0.8% | 0.2% |
+| slow shaper | 12.7% | 16.0% | 9.9% |
+| leakage shot noise | 5.3% | 8.9% | 3.1% |
+
 ## Slow gain and peaking with 0.5 nA
 
 At 0.5 nA Rf's resistance is ten times lower, so the preamplifier's output decays in about 5 us
@@ -256,4 +271,169 @@ limits linearity, and the records are in `model/records/`.
 The self-checking bench found no fault in the search. Two things it makes plain: `mute` falls
 five cycles after `cal`, one more than HOLD, because it is itself a register; and `rst_n` is not
 synchronised on release, which is safe only because every register keeps its reset value in IDLE
-while `start` is low. The power-up sequence keeps `start` low for 150 us after reset.
+while `start` is low. The power-up sequence keeps `start` low for 600 us after reset.
+
+## Headroom over the corners
+
+Before any device was changed, an operating point of the channel at rest printed every level and
+every saturated device's V_DS - V_DSAT at ss_cold and ff_hot, 0.05 and 0.5 nA (a scratch deck
+with `show` on the schematic, since then replaced by the `headroom` bench). The budget it gave:
+
+| | ss_cold 0.05 / 0.5 nA | ff_hot 0.05 / 0.5 nA |
+|---|---|---|
+| `in` | 0.913 V | 1.672 V |
+| `amp` | 0.900 / 0.857 V | 1.650 / 1.579 V |
+| `fold` | 0.609 V | 0.495 V |
+| load V_SD above V_DSAT | 567 / 610 mV | 82 / 153 mV |
+| folding sinks above V_DSAT | 173 mV | 32 mV |
+| cascode above V_DSAT | 235 / 193 mV | 1073 / 1003 mV |
+| slow shaper tail | 9 mV | 54 mV |
+| fast shaper tail | 23 mV | 74 mV |
+| discriminator tail | 59 mV | 126 mV |
+
+`amp` could move down only about 0.1 V at ss_cold, where the folding side needs some 0.74 V
+below it, and at ff_hot the load had 0.33 V across it. The cascode's gate came from two stacked
+diodes whose sum did not follow what the sinks need: `fold` sat 0.61 V up at ss_cold and only
+0.50 V at ff_hot, where the sinks have their least room.
+
+The `headroom` bench now does this for every device the design needs saturated, at both
+leakages and with vref at 0.63, 0.65 and 0.67 V. It leaves out switches, Rf and its replica,
+filter pass devices, MOS capacitors, dummies, diodes (also a mirror output whose drain is held at
+its gate through devices held on), the comparator's decided gain nodes and the trim DAC's
+switched sources, each with its reason in the run's `headroom_table.csv`. After the changes
+below the least margin on the schematic is 173 mV at tt (discriminator tail), 110 mV at ss_cold
+(fast shaper tail, vref 0.67 V) and 153 mV at ff_hot (preamplifier), from
+`signoff sim signoff/mastrel.toml headroom --schematic` at each corner.
+
+## The shaper and discriminator tails
+
+The shapers' OTAs had NMOS pairs under vref = 0.65 V, so their tails saw vref minus the pair's
+V_GS. At ss_cold with vref 20 mV low the slow tail was 5 mV into triode. Wider NMOS pairs do not
+help enough, because in weak inversion V_GS falls by only n U_T ln 2 for each doubling. Both
+OTAs now have lvt PMOS pairs whose tails hang from vdd (0.25 V or more across them at ss_cold),
+wide for weak inversion, with NMOS mirror loads. The PMOS pair's input capacitance loads the
+fast shaper's summing node, and the first version at 14 uA peaked at 0.38 us with 15.8 mV/fC;
+24 uA in a tail of W/L 192 brought it back. The discriminator's tail kept 59 mV at ss_cold; its
+pair went from 16/2 to 96/2 and its bias and tail from 8/1 to 48/1, which gives 118 mV. The
+wider pair is slower, and with the fast gain at 15.8 mV/fC a power-up deposit at ss_cold gave no
+hit (fast peak 11 mV above the threshold). The fast shaper's R1 and C1 then went to two units of
+9.6 um and 10.6 pF with R2 at 26 units, which takes the fast gain to 20.4, 22.1 and 23.9 mV/fC at
+ss_cold, tt and ff_hot (`channel` bench, schematic) and restores the hit. The fast pulse now has
+a flat top with a 1 mV ripple, so its peaking time reads from the first crest, 0.275 us at tt.
+
+## Preamplifier loop gain
+
+The loop bench's Tian probe gave 22.7 dB at tt and 11.8 dB at ff_hot at 100 kHz with 7 pF, and
+the DC loop gain was only 58 dB at ff_hot because the load and the sinks sat near triode. The
+amplifier was rebuilt where the headroom lies. A regulated cascode holds the folding node at a
+reference made of four sink units' worth of poly plus 0.3 V, so the sinks' drop is tracked over
+process and temperature, and its gain stage (a native pair with an lvt mirror) lifts the
+cascode's output resistance. The load is a long lvt PMOS (120/8) in weak inversion. The
+high-impedance node drives `amp` through four native followers, which shift the level by only
+0.05 to 0.15 V, and Cc (a 14 um MIM) sets the crossover. The sinks carry 0.37 V of poly. During
+power-on reset the followers' sinks are opened and the high-impedance node drives `amp`
+directly, because with the reset switch closed the follower and the detector put a second pole
+in the loop, which oscillated.
+
+What did not work on the way, each on the schematic with the `loop` bench: the original single
+stage with Cc removed reached only 15.7 dB while the pole-zero copies of a later section still
+loaded `amp`; a longer cascode (L 2 to 8) gave 4 dB more stage gain but cut the 1 pF phase margin
+to 33 to 55 deg; a load of L 16 to 20 left the output conductance at ff_hot at about 0.30 uS; a
+replica sink run at the edge of saturation tracked the sinks' room well but sits in triode
+itself; a single native follower at 10 uA left 38 to 44 deg at 1 pF. The regulator's native pair
+costs about 3.7% of the noise power for its 3 to 4 dB of loop gain.
+
+With Cf at 150 fF (next section) the `loop` bench on the schematic gives 35.5, 37.8 and 31.6 dB
+at 100 kHz and 7 pF at tt, ss_cold and ff_hot, and a phase margin of 66.7, 63.0 and 69.4 deg at
+1 pF. The row `preamp_loop_gain` holds at least 30 dB at every corner. The ff_hot figure has
+1.6 dB to spare.
+
+## Rf nearer weak-inversion saturation, and the slow peak at 0.5 nA
+
+Rf ran at V_DS = 17 mV at 0.05 nA, below U_T, so its noise was 2 q (I_F + I_R), about 3.3 times
+the leakage's own. A narrower input-node copy in `rfbias` lowers the copy below `in` and so
+raises Rf's V_DS. With the copy at 3/1 (V_DS 75 mV at tt) the ENC at tt fell from 164.8 to
+153.6 e- (`noise`, schematic, with the pole-zero copies of the next section). Without a
+pole-zero network that bias does not hold. Once the regulated cascode gave the loop its gain,
+the slow gain at ff_hot fell 14% from 0.05 to 0.5 nA (7% before) and the slow peak at 0.5 nA
+read 1.46 us: the old amplifier's low loop gain had let the `amp` step grow with the leakage and
+hidden part of Rf's faster discharge. The slow peak then spanned 1.46 to 2.46 us, a ratio of
+1.69 against the window's 1.67, so no centring fitted.
+
+Two changes bring it back. The copy is 7/1, which puts Rf at 30, 26 and 34 mV (tt, ss_cold,
+ff_hot) at 0.05 nA, and Cf went from 100 to 150 fF, which lengthens Rf Cf by half; the slow
+shaper's R2 went to 49 units and C2 to a 20.2 um plate to keep the gain. On the schematic the
+slow peak is then 2.45 us at ss_cold and 0.05 nA and 1.54 us at ff_hot and 0.5 nA, with about
+2% left at each end (`baseline` and `channel` benches). The larger Cf also raises the loop's
+feedback factor, which is what lets the loop gain above hold at ff_hot. Rf's share of the noise
+is 12% at tt (table above).
+
+## Pole-zero cancellation
+
+The slow pulse undershoots because Rf Cf (tens of microseconds) is not cancelled. A tracking copy
+of Rf (same gate, source on `amp`) across the slow differentiator, with C1/Cf = 100 units,
+carries 100 times Rf's current: 5 to 50 nA of standing current that has to come from a node at
+least 0.1 V above `amp`, through an impedance high enough to keep a DC block of 270 us or more.
+Three attempts were made, each on the schematic.
+
+1. A resistor from vdd to the copies' drain `pz`, and a capacitor Cb from `pz` to the
+   differentiator's node. With 50 nA at 0.5 nA and only 0.35 V to spare at ff_hot, the resistor
+   can be 7 Mohm at most, so a 270 us block needs about 40 pF. This was not built.
+2. One more copy (copy B) feeding a slow PMOS mirror that supplies copy A's standing current,
+   `pz` held at vgrf through 96 PMOS held on, Cb of 20 pF. At tt the tail was 0.3% (0.05 nA) and
+   1.4% (0.5 nA). At ff_hot with 0.05 nA the lvt mirror's diode sat at V_SG = 40 mV, in triode,
+   so the mirror gave 27% too much; with the anchor between 42 and 350 Mohm over the corners,
+   that mismatch moved `pz` by up to 0.2 V and a second deposit read 2.3% high.
+3. The anchor taken into the mirror's own gate, so that both sides of the mirror see the same
+   drain voltage and the loop it closes takes out the mismatch. The nominal rows were nearly all
+   met (tail 2.1% at most), but a review of the change probed that loop and found 2.6 deg of phase
+   margin at tt and 0.5 nA (9.6 at ss_cold, 13.3 at ff_hot): one deposit set the slow baseline
+   ringing at 967 Hz with a tail of -2.5% to +2.3% that lasted about 7 ms, a leakage step moved
+   the baseline by up to 55 mV, and a train of deposits spread the peak heights by 3.1% rms.
+   The two poles of that loop (the mirror's gate and Cb) both have to sit below about 1 kHz for
+   the block to work, so neither can be made dominant without nanofarads or gigaohms.
+
+The network was taken out, and the tail, pile-up and 122 keV rows stand in `signoff/pending`
+with these figures. What remains to try is a baseline restorer after the shaper, or a shaper
+input held at the level of `in` so that the copies can be DC coupled as in a fully compensated
+continuous reset.
+
+The `baseline` bench now runs one transient: at 0.05 nA a lone 59.54 keV deposit, a pair 20 us
+apart and a 122.06 keV deposit, then the leakage stepped to 0.5 nA and, 360 us later, the same
+four. Its tail figure is the larger of the dip below the baseline after the peak and any rise
+once the pulse's own tail has gone, so an over-cancelled tail counts too. Without pole-zero
+cancellation it gives tails of 6.5 to 9.6% (0.05 nA) and 21.9 to 26.3% (0.5 nA).
+
+## Power-up after the new amplifier
+
+With the regulated cascode and Cf at 150 fF, `amp` settles more slowly after power-on reset. At
+the old start time (200 us) the `powerup` bench gave `amp` 11.9 mV off its settled level at
+ss_cold and 0.05 nA, and at 450 us still 9.1 mV at ff_hot. Opening the followers' sinks at the
+release draws charge from `nsink` (it jumps 11 mV and settles through its filter), and `amp`
+overshoots by about 18 mV before it returns with a time constant of about 200 us. A smaller
+capacitor on the folding-node reference's filter did not change it. The start is now at 650 us,
+600 us after the release of `por_n`, where the bench's extrapolation from 400 and 450 us leaves
+about 3 mV at ff_hot. The README gives the sequence.
+
+## Noise at typical
+
+The stretch row asks for 150 e- at tt. The attempts on the schematic (`noise` bench at tt):
+
+1. Rf nearer saturation (V_DS 75 mV) with the pole-zero copies: 153.6 e-.
+2. The regulated-cascode amplifier, sinks at 0.37 V of poly and Rf at 57 mV: 156.5 e- (slow
+   peak 1.75 us, shorter than the 2 us the series noise is weighed at).
+3. The design as built, Rf at 30 mV and Cf at 150 fF: 152.2 e-.
+
+The input device makes half of the noise at tt; Rf, the sinks and the slow shaper about 12%
+each. The row is listed in `signoff/pending` with the best figure of the sign-off run.
+
+## Cf in the extraction
+
+The drawn Cf is a cap_mim_m3_1 of 8.48 um a side, 150 fF in the schematic with the kit's area
+and perimeter terms. Magic's extraction of `preamp` keeps that device and adds 8.5 fF of
+coupling between `in` and `fb` (5.7%, from `cells.spice` of the `channel` run at tt in the
+sign-off run), most of it between the plates' edges and the wires that reach them. The kit's MIM
+model already carries a perimeter term, so part of that fringe may be counted twice; no
+measurement here can say how much, and the benches simulate the extraction as it is. The slow
+gain at tt is 24.7 mV/fC on the schematic (`channel`, `--schematic`) and in the extracted runs
+of the sign-off run it reads as the README's results table gives it.
