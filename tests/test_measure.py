@@ -276,7 +276,7 @@ def test_baseline_with_a_deposit_missing_fails(tmp_path):
     columns = baseline_waveforms()
     columns["i(vqsense)"] = np.where(columns["time"] > 600e-6, 0.0, columns["i(vqsense)"])
     write(tmp_path / "baseline.dat", columns)
-    with pytest.raises(measure.MeasureError, match="five deposits|eight were expected"):
+    with pytest.raises(measure.MeasureError, match="where eight were expected"):
         measure.baseline(str(tmp_path), VDD)
 
 

@@ -18,41 +18,46 @@ discriminator and the logic are schematics.
 
 <!-- results begin -->
 
-Figures from the sign-off run `mastrel` (signoff 1.6c, verdict PASS, its 25 inputs as in the tree), written by `make datasheet` at the tree's commit 6cf01ee. They are figures of runs with pbias, preamp and rfbias extracted by Magic and the other cells as schematics unless a row says otherwise. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
+Figures from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), written by `make datasheet` at the tree's commit 076e479. They are figures of runs with pbias, preamp and rfbias extracted by Magic and the other cells as schematics unless a row says otherwise. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
 
 | figure | tt | ss_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|
 | hits for one 59.54 keV deposit (with seeded noise) | 1 hits | 1 hits | 1 hits | 1 hits | met |
-| ENC, 7 pF, 0.05 nA | 166.7 e- | 141.4 e- | 196.6 e- | at most 250 e- | 21% (ff_hot) |
-| slow gain | 22.08 mV/fC | 19.53 mV/fC | 21.27 mV/fC | 15 to 30 mV/fC | 26% (tt) |
-| slow peaking time | 2.130 us | 2.403 us | 1.811 us | 1.5 to 2.5 us | 3.9% (ss_cold) |
-| slow baseline shift, 0.05 to 0.5 nA | 0.000753 mV | 0.000148 mV | 0.0201 mV | at most 50 mV | large |
-| residual offset after trim, 10 samples | -0.0987 to 0.160 fC over all |  |  | +-0.3 fC | 47% (ff_hot) |
-| raw offset before trim, 10 samples (stretch) | sigma 0.0820 to 0.146 fC over the corners |  |  | printed |  |
-| preamplifier phase margin, 1 / 3 / 7 pF | 85 / 88 / 91 deg | 85 / 88 / 90 deg | 89 / 94 / 102 deg | at least 55 deg | 55% (tt) |
-| slow / fast shaper phase margin | 73 / 85 deg | 74 / 81 deg | 73 / 89 deg | at least 55 deg | 33% (tt) / 48% (ss_cold) |
-| supply power at 1.8 V | 0.454 mW |  |  | at most 0.65 mW | 30% |
-| model ENC against transistor ENC (model) | 0.641 % | 0.861 % | 3.508 % | at most 15 % | 77% (ff_hot) |
-| ENC at typical (stretch) | 166.7 e- |  |  | at most 150 e- | missed by 11% |
-| 59.54 keV FWHM at 0 C (stretch, model) | 1.397 keV |  |  | at most 1.7 keV | 18% |
+| ENC, 7 pF, 0.05 nA | 155.7 e- | 130.9 e- | 184.9 e- | at most 250 e- | 26% (ff_hot) |
+| slow gain | 23.34 mV/fC | 20.91 mV/fC | 25.30 mV/fC | 15 to 30 mV/fC | 16% (ff_hot) |
+| slow peaking time | 2.119 us | 2.441 us | 1.774 us | 1.5 to 2.5 us | 2.4% (ss_cold) |
+| slow baseline shift, 0.05 to 0.5 nA | 0.000594 mV | 4.57e-05 mV | 0.0458 mV | at most 50 mV | large |
+| residual offset after trim, 10 samples | -0.196 to 0.150 fC over all |  |  | +-0.3 fC | 35% (tt) |
+| raw offset before trim, 10 samples (stretch) | sigma 0.0753 to 0.0833 fC over the corners |  |  | printed |  |
+| preamplifier phase margin, 1 / 3 / 7 pF | 72 / 75 / 77 deg | 70 / 73 / 76 deg | 74 / 76 / 78 deg | at least 55 deg | 28% (ss_cold) |
+| slow / fast shaper phase margin | 92 / 91 deg | 92 / 81 deg | 93 / 95 deg | at least 55 deg | 67% (tt) / 48% (ss_cold) |
+| supply power at 1.8 V | 0.498 mW |  |  | at most 0.65 mW | 23% |
+| model ENC against transistor ENC (model) | 0.167 % | 0.479 % | 0.350 % | at most 15 % | large |
+| ENC at typical (stretch) | 155.7 e- |  |  | at most 150 e- | missed by 3.8% |
+| 59.54 keV FWHM at 0 C (stretch, model) | 1.301 keV |  |  | at most 1.7 keV | 23% |
 
 Rows of the project's own, from the same run:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| slow gain at 0.5 nA | 19.25 mV/fC | 16.26 mV/fC | 20.81 mV/fC | 15 to 30 mV/fC |
-| slow peaking time at 0.5 nA | 1.765 us | 1.923 us | 1.561 us | 1.5 to 2.5 us |
-| slow gain, 10 mismatch samples a corner | 18.93 to 22.33 mV/fC over all |  |  | 15 to 30 mV/fC |
-| slow peaking time, 10 mismatch samples a corner | 1.792 to 2.443 us over all |  |  | 1.5 to 2.5 us |
-| fast peaking time | 0.309 us |  |  | 0.27 to 0.33 us |
-| ENC from the model, 7 pF, 0.05 nA (model) | 167.9 e- | 140.2 e- | 203.6 e- | at most 250 e- |
+| slow gain at 0.5 nA | 20.78 mV/fC | 17.91 mV/fC | 23.30 mV/fC | 15 to 30 mV/fC |
+| slow peaking time at 0.5 nA | 1.813 us | 2.009 us | 1.562 us | 1.5 to 2.5 us |
+| slow gain, 10 mismatch samples a corner | 20.72 to 25.43 mV/fC over all |  |  | 15 to 30 mV/fC |
+| slow peaking time, 10 mismatch samples a corner | 1.765 to 2.457 us over all |  |  | 1.5 to 2.5 us |
+| fast peaking time | 0.290 us |  |  | 0.27 to 0.33 us |
+| preamplifier loop gain at 100 kHz, 7 pF | 34.52 dB | 36.78 dB | 31.00 dB | at least 30 dB |
+| least V_DS - V_DSAT of the devices that must be saturated | 172.7 mV | 110.3 mV | 153.9 mV | at least 100 mV |
+| slow tail against the peak, 0.05 / 0.5 nA | 7.392 / 23.46 % | 9.279 / 25.81 % | 6.023 / 21.22 % | at most 3 % |
+| second deposit 20 us after the first against a lone one, 0.05 / 0.5 nA | 7.571 / 11.77 % | 9.983 / 14.15 % | 5.524 / 9.087 % | at most 2 % |
+| slow gain at 122.06 keV against 59.54 keV, 0.05 / 0.5 nA | 0.894 / 3.712 % | 1.578 / 4.836 % | 0.439 / 3.144 % | at most 1 % |
+| ENC from the model, 7 pF, 0.05 nA (model) | 155.7 e- | 130.3 e- | 186.0 e- | at most 250 e- |
 | power-up: hits, 0.05 / 0.5 nA | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | 1 hits |
-| power-up: slow gain, 0.05 / 0.5 nA | 22.07 / 19.24 mV/fC | 19.48 / 16.20 mV/fC | 21.28 / 20.80 mV/fC | 15 to 30 mV/fC |
-| power-up: slow peaking, 0.05 / 0.5 nA | 2.131 / 1.766 us | 2.417 / 1.935 us | 1.812 / 1.561 us | 1.5 to 2.5 us |
+| power-up: slow gain, 0.05 / 0.5 nA | 23.34 / 20.78 mV/fC | 20.86 / 17.86 mV/fC | 25.30 / 23.30 mV/fC | 15 to 30 mV/fC |
+| power-up: slow peaking, 0.05 / 0.5 nA | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.562 us | 1.5 to 2.5 us |
 | power-up: trim code change in a second calibration, 0.05 / 0.5 nA | 0 / 0 codes | 0 / 0 codes | 0 / 0 codes | at most 0 codes |
-| power-up: amp and bias lines at start against the settled point, 0.05 / 0.5 nA | 0.178 / 0.0122 mV | 0.363 / 0.371 mV | 0.601 / 0.0306 mV | at most 5 mV |
-| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0107 / 0.000383 mV | 0.00286 / 0.000323 mV | 0.0210 / 0.000385 mV | at most 0.3 mV |
-| power-up: excursion beyond the rails during the supply ramp | 1.91e-05 V | 2.24e-19 V | 1.54e-05 V | at most 0.5 V |
+| power-up: amp and bias lines at start against the settled point, 0.05 / 0.5 nA | 2.017 / 1.518 mV | 0.623 / 0.262 mV | 2.803 / 0.599 mV | at most 5 mV |
+| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0315 / 0.00345 mV | 0.0174 / 0.00187 mV | 0.0394 / 0.00327 mV | at most 0.3 mV |
+| power-up: excursion beyond the rails during the supply ramp | 9.49e-18 V | 0.000739 V | 1.07e-17 V | at most 0.5 V |
 | detector model's noise over 2 q I_leak, 0.05 / 0.5 nA (schematic) | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0.98 to 1.02 |
 | calibration logic: bench failures (RTL) | 0 failures |  |  | 0 failures |
 | calibration logic: outputs unknown after reset (RTL) | 0 outputs |  |  | 0 outputs |
@@ -71,9 +76,9 @@ and the three attempts. Rows not met and parts not built yet are listed in `sign
 
 | cell | what | area | its own sign-off |
 |---|---|---|---|
-| `preamp` | input device (40 fingers of 20/1 and two dummies), folding sinks, regulated cascode, load, native buffer, Cc, Cf (MIM), Rf as the middle of a dummy, Rf, dummy row in deep n-well, reset switches, follower | 25258 um2 | `signoff/preamp.toml`: phase margin at 1 to 7 pF at three corners, extracted |
+| `preamp` | input device (40 fingers of 20/1 and two dummies), folding sinks, regulated cascode, load, native buffer, Cc, Cf (MIM), Rf as the middle of a dummy, Rf, dummy row in deep n-well, reset switches, follower | 25258 um2 | `signoff/preamp.toml`: phase margin 70 to 78 deg, 1 to 7 pF, three corners, extracted |
 | `pbias` | sink, load and folding-node references, the four filtered bias lines and their start-up bypass | 19979 um2 | drawn and checked in `signoff/preamp.toml` |
-| `rfbias` | input-node copy, 10 replica units of Rf with a dummy at each end in deep n-well, unity buffer to vgrf | 1309 um2 | `signoff/rfbias.toml`: vgrf settling after the supply ramp, extracted |
+| `rfbias` | input-node copy, 10 replica units of Rf with a dummy at each end in deep n-well, unity buffer to vgrf | 1309 um2 | `signoff/rfbias.toml`: vgrf settles 32 to 48 us after the supply ramp, extracted |
 
 The channel has 46538 um2 of drawn analog core; the shapers and the discriminator are not drawn
 yet. Rf and the replica units are the same device at the same 4.0 um pitch, each 2.0 um from its

@@ -4,7 +4,7 @@
 
 mastrel is one readout channel for a silicon-strip gamma-ray spectrometer in SKY130. A charge-sensitive preamplifier with a replica-biased MOSFET feedback resistor drives a slow (2 us) and a fast (0.3 us) CR-RC shaper, and a discriminator on the fast output trims its own offset at power-up.
 
-Every figure below comes from the sign-off run `mastrel` (signoff 1.6c, verdict PASS, its 25 inputs as in the tree), read from `build/signoff/mastrel` by `make datasheet` at the tree's commit 6cf01ee. Each one says whether it was simulated on the schematic, on the extracted layout, with the drawn cells extracted and the rest schematic (extracted core), or comes from the noise model.
+Every figure below comes from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), read from `build/signoff/mastrel` by `make datasheet` at the tree's commit 076e479. Each one says whether it was simulated on the schematic, on the extracted layout, with the drawn cells extracted and the rest schematic (extracted core), or comes from the noise model.
 
 ## Operating corners
 
@@ -17,36 +17,41 @@ These are figures of runs with pbias, preamp and rfbias extracted by Magic and t
 | figure | tt | ss_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|
 | hits for one 59.54 keV deposit (with seeded noise) | 1 hits | 1 hits | 1 hits | 1 hits | met |
-| ENC, 7 pF, 0.05 nA | 166.7 e- | 141.4 e- | 196.6 e- | at most 250 e- | 21% (ff_hot) |
-| slow gain | 22.08 mV/fC | 19.53 mV/fC | 21.27 mV/fC | 15 to 30 mV/fC | 26% (tt) |
-| slow peaking time | 2.130 us | 2.403 us | 1.811 us | 1.5 to 2.5 us | 3.9% (ss_cold) |
-| slow baseline shift, 0.05 to 0.5 nA | 0.000753 mV | 0.000148 mV | 0.0201 mV | at most 50 mV | large |
-| residual offset after trim, 10 samples | -0.0987 to 0.160 fC over all |  |  | +-0.3 fC | 47% (ff_hot) |
-| raw offset before trim, 10 samples (stretch) | sigma 0.0820 to 0.146 fC over the corners |  |  | printed |  |
-| preamplifier phase margin, 1 / 3 / 7 pF | 85 / 88 / 91 deg | 85 / 88 / 90 deg | 89 / 94 / 102 deg | at least 55 deg | 55% (tt) |
-| slow / fast shaper phase margin | 73 / 85 deg | 74 / 81 deg | 73 / 89 deg | at least 55 deg | 33% (tt) / 48% (ss_cold) |
-| supply power at 1.8 V | 0.454 mW |  |  | at most 0.65 mW | 30% |
-| model ENC against transistor ENC (model) | 0.641 % | 0.861 % | 3.508 % | at most 15 % | 77% (ff_hot) |
-| ENC at typical (stretch) | 166.7 e- |  |  | at most 150 e- | missed by 11% |
-| 59.54 keV FWHM at 0 C (stretch, model) | 1.397 keV |  |  | at most 1.7 keV | 18% |
+| ENC, 7 pF, 0.05 nA | 155.7 e- | 130.9 e- | 184.9 e- | at most 250 e- | 26% (ff_hot) |
+| slow gain | 23.34 mV/fC | 20.91 mV/fC | 25.30 mV/fC | 15 to 30 mV/fC | 16% (ff_hot) |
+| slow peaking time | 2.119 us | 2.441 us | 1.774 us | 1.5 to 2.5 us | 2.4% (ss_cold) |
+| slow baseline shift, 0.05 to 0.5 nA | 0.000594 mV | 4.57e-05 mV | 0.0458 mV | at most 50 mV | large |
+| residual offset after trim, 10 samples | -0.196 to 0.150 fC over all |  |  | +-0.3 fC | 35% (tt) |
+| raw offset before trim, 10 samples (stretch) | sigma 0.0753 to 0.0833 fC over the corners |  |  | printed |  |
+| preamplifier phase margin, 1 / 3 / 7 pF | 72 / 75 / 77 deg | 70 / 73 / 76 deg | 74 / 76 / 78 deg | at least 55 deg | 28% (ss_cold) |
+| slow / fast shaper phase margin | 92 / 91 deg | 92 / 81 deg | 93 / 95 deg | at least 55 deg | 67% (tt) / 48% (ss_cold) |
+| supply power at 1.8 V | 0.498 mW |  |  | at most 0.65 mW | 23% |
+| model ENC against transistor ENC (model) | 0.167 % | 0.479 % | 0.350 % | at most 15 % | large |
+| ENC at typical (stretch) | 155.7 e- |  |  | at most 150 e- | missed by 3.8% |
+| 59.54 keV FWHM at 0 C (stretch, model) | 1.301 keV |  |  | at most 1.7 keV | 23% |
 
 Rows of the project's own:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| slow gain at 0.5 nA | 19.25 mV/fC | 16.26 mV/fC | 20.81 mV/fC | 15 to 30 mV/fC |
-| slow peaking time at 0.5 nA | 1.765 us | 1.923 us | 1.561 us | 1.5 to 2.5 us |
-| slow gain, 10 mismatch samples a corner | 18.93 to 22.33 mV/fC over all |  |  | 15 to 30 mV/fC |
-| slow peaking time, 10 mismatch samples a corner | 1.792 to 2.443 us over all |  |  | 1.5 to 2.5 us |
-| fast peaking time | 0.309 us |  |  | 0.27 to 0.33 us |
-| ENC from the model, 7 pF, 0.05 nA (model) | 167.9 e- | 140.2 e- | 203.6 e- | at most 250 e- |
+| slow gain at 0.5 nA | 20.78 mV/fC | 17.91 mV/fC | 23.30 mV/fC | 15 to 30 mV/fC |
+| slow peaking time at 0.5 nA | 1.813 us | 2.009 us | 1.562 us | 1.5 to 2.5 us |
+| slow gain, 10 mismatch samples a corner | 20.72 to 25.43 mV/fC over all |  |  | 15 to 30 mV/fC |
+| slow peaking time, 10 mismatch samples a corner | 1.765 to 2.457 us over all |  |  | 1.5 to 2.5 us |
+| fast peaking time | 0.290 us |  |  | 0.27 to 0.33 us |
+| preamplifier loop gain at 100 kHz, 7 pF | 34.52 dB | 36.78 dB | 31.00 dB | at least 30 dB |
+| least V_DS - V_DSAT of the devices that must be saturated | 172.7 mV | 110.3 mV | 153.9 mV | at least 100 mV |
+| slow tail against the peak, 0.05 / 0.5 nA | 7.392 / 23.46 % | 9.279 / 25.81 % | 6.023 / 21.22 % | at most 3 % |
+| second deposit 20 us after the first against a lone one, 0.05 / 0.5 nA | 7.571 / 11.77 % | 9.983 / 14.15 % | 5.524 / 9.087 % | at most 2 % |
+| slow gain at 122.06 keV against 59.54 keV, 0.05 / 0.5 nA | 0.894 / 3.712 % | 1.578 / 4.836 % | 0.439 / 3.144 % | at most 1 % |
+| ENC from the model, 7 pF, 0.05 nA (model) | 155.7 e- | 130.3 e- | 186.0 e- | at most 250 e- |
 | power-up: hits, 0.05 / 0.5 nA | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | 1 hits |
-| power-up: slow gain, 0.05 / 0.5 nA | 22.07 / 19.24 mV/fC | 19.48 / 16.20 mV/fC | 21.28 / 20.80 mV/fC | 15 to 30 mV/fC |
-| power-up: slow peaking, 0.05 / 0.5 nA | 2.131 / 1.766 us | 2.417 / 1.935 us | 1.812 / 1.561 us | 1.5 to 2.5 us |
+| power-up: slow gain, 0.05 / 0.5 nA | 23.34 / 20.78 mV/fC | 20.86 / 17.86 mV/fC | 25.30 / 23.30 mV/fC | 15 to 30 mV/fC |
+| power-up: slow peaking, 0.05 / 0.5 nA | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.562 us | 1.5 to 2.5 us |
 | power-up: trim code change in a second calibration, 0.05 / 0.5 nA | 0 / 0 codes | 0 / 0 codes | 0 / 0 codes | at most 0 codes |
-| power-up: amp and bias lines at start against the settled point, 0.05 / 0.5 nA | 0.178 / 0.0122 mV | 0.363 / 0.371 mV | 0.601 / 0.0306 mV | at most 5 mV |
-| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0107 / 0.000383 mV | 0.00286 / 0.000323 mV | 0.0210 / 0.000385 mV | at most 0.3 mV |
-| power-up: excursion beyond the rails during the supply ramp | 1.91e-05 V | 2.24e-19 V | 1.54e-05 V | at most 0.5 V |
+| power-up: amp and bias lines at start against the settled point, 0.05 / 0.5 nA | 2.017 / 1.518 mV | 0.623 / 0.262 mV | 2.803 / 0.599 mV | at most 5 mV |
+| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0315 / 0.00345 mV | 0.0174 / 0.00187 mV | 0.0394 / 0.00327 mV | at most 0.3 mV |
+| power-up: excursion beyond the rails during the supply ramp | 9.49e-18 V | 0.000739 V | 1.07e-17 V | at most 0.5 V |
 | detector model's noise over 2 q I_leak, 0.05 / 0.5 nA (schematic) | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0.98 to 1.02 |
 | calibration logic: bench failures (RTL) | 0 failures |  |  | 0 failures |
 | calibration logic: outputs unknown after reset (RTL) | 0 outputs |  |  | 0 outputs |
@@ -72,9 +77,9 @@ The noise model's rows come from the `model` bench of the run `mastrel`.
 
 | row | limit | tt | ss_cold | ff_hot | least margin | from |
 |---|---|---|---|---|---|---|
-| model ENC against transistor .noise ENC, same corner | at most 15 % | 0.641 % | 0.861 % | 3.508 % | 77% (ff_hot) | model |
-| ENC from the model, 7 pF, 0.05 nA | at most 250 e- | 167.9 e- | 140.2 e- | 203.6 e- | 19% (ff_hot) | model |
-| 59.54 keV line FWHM at 0 C, from the model | at most 1.7 keV | 1.397 keV |  |  | 18% | model |
+| model ENC against transistor .noise ENC, same corner | at most 15 % | 0.167 % | 0.479 % | 0.350 % | large | model |
+| ENC from the model, 7 pF, 0.05 nA | at most 250 e- | 155.7 e- | 130.3 e- | 186.0 e- | 26% (ff_hot) | model |
+| 59.54 keV line FWHM at 0 C, from the model | at most 1.7 keV | 1.301 keV |  |  | 23% | model |
 
 ENC against detector capacitance is read from the model's record `model/records/sweep.csv`, whose header reads "generated by make sweep (signoff sim signoff/mastrel.toml model --corner tt --samples 0 --at cd=1p,2p,3p,4p,5p,6p,7p --at ileak=0.05n --at temp=27, then model/records.py sweep); do not edit / tt, 27 C, 0.05 nA; transistors: .noise of preamp, pbias and rfbias extracted with shaper_slow schematic; model: the noise model from block runs in the same run". The points are the transistors' .noise ENC and the line is the model.
 
@@ -92,14 +97,14 @@ The drawn cells are judged in sign-off runs of their own, `preamp` (signoff 1.6c
 
 | cell | area |
 |---|---|
-| `preamp` | 7997 um2 |
-| `pbias` | 13272 um2 |
-| `rfbias` | 1200 um2 |
+| `preamp` | 25258 um2 |
+| `pbias` | 19979 um2 |
+| `rfbias` | 1309 um2 |
 
 | row | limit | tt | ss_cold | ff_hot | least margin | from | run |
 |---|---|---|---|---|---|---|---|
-| loop phase margin of the drawn preamplifier, detector 1 to 7 pF | at least 55 deg | 85 / 88 / 91 deg | 85 / 88 / 90 deg | 89 / 94 / 102 deg | 55% (tt) | extracted | `preamp` |
-| time from the end of a 10 us supply ramp until vgrf stays within 5 mV of its final value, loaded by the preamplifier's Rf gate | at most 200 us | 50.50 us | 62.61 us | 36.35 us | 69% (ss_cold) | extracted | `rfbias` |
+| loop phase margin of the drawn preamplifier, detector 1 to 7 pF | at least 55 deg | 72 / 75 / 77 deg | 70 / 73 / 76 deg | 74 / 76 / 78 deg | 28% (ss_cold) | extracted | `preamp` |
+| time from the end of a 10 us supply ramp until vgrf stays within 5 mV of its final value, loaded by the preamplifier's Rf gate | at most 200 us | 42.32 us | 48.42 us | 31.50 us | 76% (ss_cold) | extracted | `rfbias` |
 
 The pictures are rendered from the GDS by `make pictures`.
 
@@ -115,19 +120,19 @@ Every row of the configuration `mastrel` with its status in the run.
 |---|---|---|---|---|---|---|---|
 | discriminator fires exactly once for one 59.54 keV deposit, after calibration, typical | 1 hits | 1 hits |  |  | met | extracted core | pass |
 | discriminator fires exactly once for one 59.54 keV deposit, after calibration | 1 hits | 1 hits | 1 hits | 1 hits | met | extracted core | pass |
-| ENC, 7 pF, 0.05 nA, 2 us peaking, .noise on the slow output | at most 250 e- | 166.7 e- | 141.4 e- | 196.6 e- | 21% (ff_hot) | extracted core | pass |
-| slow charge gain | 15 to 30 mV/fC | 22.08 mV/fC | 19.53 mV/fC | 21.27 mV/fC | 26% (tt) | extracted core | pass |
-| slow peaking time, within 25% of 2 us | 1.5 to 2.5 us | 2.130 us | 2.403 us | 1.811 us | 3.9% (ss_cold) | extracted core | pass |
-| slow baseline shift when leakage rises from 0.05 to 0.5 nA | at most 50 mV | 0.000753 mV | 0.000148 mV | 0.0201 mV | large | extracted core | pass |
-| discriminator offset after trim, referred to input through the fast gain, every mismatch sample | +-0.3 fC | -0.0987 to 0.160 fC over all |  |  | 47% (ff_hot) | extracted core | pass |
-| discriminator offset before trim, sigma over the mismatch samples (printed only) (stretch) | printed | sigma 0.0820 to 0.146 fC over the corners |  |  |  | extracted core | not judged |
-| preamplifier loop phase margin, detector 1 to 7 pF | at least 55 deg | 85 / 88 / 91 deg | 85 / 88 / 90 deg | 89 / 94 / 102 deg | 55% (tt) | extracted core | pass |
-| supply power at 1.8 V, idle, from a transient | at most 0.65 mW | 0.454 mW |  |  | 30% | extracted core | pass |
-| slow shaper loop phase margin | at least 55 deg | 73 deg | 74 deg | 73 deg | 33% (tt) | extracted core | pass |
-| fast shaper loop phase margin | at least 55 deg | 85 deg | 81 deg | 89 deg | 48% (ss_cold) | extracted core | pass |
-| model ENC against transistor .noise ENC, same corner | at most 15 % | 0.641 % | 0.861 % | 3.508 % | 77% (ff_hot) | model | pass |
-| ENC at typical, 7 pF (stretch) | at most 150 e- | 166.7 e- |  |  | missed by 11% | extracted core | not judged |
-| 59.54 keV line FWHM at 0 C, from the model (stretch) | at most 1.7 keV | 1.397 keV |  |  | 18% | model | not judged |
+| ENC, 7 pF, 0.05 nA, 2 us peaking, .noise on the slow output | at most 250 e- | 155.7 e- | 130.9 e- | 184.9 e- | 26% (ff_hot) | extracted core | pass |
+| slow charge gain | 15 to 30 mV/fC | 23.34 mV/fC | 20.91 mV/fC | 25.30 mV/fC | 16% (ff_hot) | extracted core | pass |
+| slow peaking time, within 25% of 2 us | 1.5 to 2.5 us | 2.119 us | 2.441 us | 1.774 us | 2.4% (ss_cold) | extracted core | pass |
+| slow baseline shift when leakage rises from 0.05 to 0.5 nA | at most 50 mV | 0.000594 mV | 4.57e-05 mV | 0.0458 mV | large | extracted core | pass |
+| discriminator offset after trim, referred to input through the fast gain, every mismatch sample | +-0.3 fC | -0.196 to 0.150 fC over all |  |  | 35% (tt) | extracted core | pass |
+| discriminator offset before trim, sigma over the mismatch samples (printed only) (stretch) | printed | sigma 0.0753 to 0.0833 fC over the corners |  |  |  | extracted core | not judged |
+| preamplifier loop phase margin, detector 1 to 7 pF | at least 55 deg | 72 / 75 / 77 deg | 70 / 73 / 76 deg | 74 / 76 / 78 deg | 28% (ss_cold) | extracted core | pass |
+| supply power at 1.8 V, idle, from a transient | at most 0.65 mW | 0.498 mW |  |  | 23% | extracted core | pass |
+| slow shaper loop phase margin | at least 55 deg | 92 deg | 92 deg | 93 deg | 67% (tt) | extracted core | pass |
+| fast shaper loop phase margin | at least 55 deg | 91 deg | 81 deg | 95 deg | 48% (ss_cold) | extracted core | pass |
+| model ENC against transistor .noise ENC, same corner | at most 15 % | 0.167 % | 0.479 % | 0.350 % | large | model | pass |
+| ENC at typical, 7 pF (stretch) | at most 150 e- | 155.7 e- |  |  | missed by 3.8% | extracted core | not judged |
+| 59.54 keV line FWHM at 0 C, from the model (stretch) | at most 1.7 keV | 1.301 keV |  |  | 23% | model | not judged |
 | self-checking bench around the calibration model | 0 failures | 0 failures |  |  | met | RTL | pass |
 | outputs unknown after reset, Icarus | 0 outputs | 0 outputs |  |  | met | RTL | pass |
 | routing violations after the stock flow | 0 violations | 0 violations |  |  | met | routed by the stock flow | pass |
@@ -136,19 +141,27 @@ Every row of the configuration `mastrel` with its status in the run.
 | setup slack, fast corner, 5% derate | at least 0 ns | 398.5 ns |  |  | met | routed by the stock flow | pass |
 | hold slack, fast corner, 5% derate | at least 0 ns | 0.0970 ns |  |  | met | routed by the stock flow | pass |
 | one hit for one 59.54 keV deposit after a supply ramp from zero and the power-up calibration | 1 hits | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | met | extracted core | pass |
-| slow gain of the deposit after power-up | 15 to 30 mV/fC | 22.07 / 19.24 mV/fC | 19.48 / 16.20 mV/fC | 21.28 / 20.80 mV/fC | 8% (ss_cold) | extracted core | pass |
-| slow peaking time of the deposit after power-up | 1.5 to 2.5 us | 2.131 / 1.766 us | 2.417 / 1.935 us | 1.812 / 1.561 us | 3.3% (ss_cold) | extracted core | pass |
+| slow gain of the deposit after power-up | 15 to 30 mV/fC | 23.34 / 20.78 mV/fC | 20.86 / 17.86 mV/fC | 25.30 / 23.30 mV/fC | 16% (ff_hot) | extracted core | pass |
+| slow peaking time of the deposit after power-up | 1.5 to 2.5 us | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.562 us | 1.7% (ss_cold) | extracted core | pass |
 | the power-up trim code equals that of a second calibration in the same run, started later | at most 0 codes | 0 / 0 codes | 0 / 0 codes | 0 / 0 codes | met | extracted core | pass |
-| amp, nsink, vbpf and vcn at start against the settled operating point | at most 5 mV | 0.178 / 0.0122 mV | 0.363 / 0.371 mV | 0.601 / 0.0306 mV | 88% (ff_hot) | extracted core | pass |
-| fast baseline against vref at start, against its value at the settled operating point | at most 0.3 mV | 0.0107 / 0.000383 mV | 0.00286 / 0.000323 mV | 0.0210 / 0.000385 mV | large | extracted core | pass |
-| how far any saved node leaves the rails during the supply ramp, at most a junction drop | at most 0.5 V | 1.91e-05 V | 2.24e-19 V | 1.54e-05 V | large | extracted core | pass |
-| slow gain with 0.5 nA of leakage | 15 to 30 mV/fC | 19.25 mV/fC | 16.26 mV/fC | 20.81 mV/fC | 8.4% (ss_cold) | extracted core | pass |
-| slow peaking time with 0.5 nA of leakage | 1.5 to 2.5 us | 1.765 us | 1.923 us | 1.561 us | 4.1% (ff_hot) | extracted core | pass |
-| slow gain, every mismatch sample | 15 to 30 mV/fC | 18.93 to 22.33 mV/fC over all |  |  | 26% (tt) | extracted core | pass |
-| slow peaking time, every mismatch sample | 1.5 to 2.5 us | 1.792 to 2.443 us over all |  |  | 2.3% (ss_cold) | extracted core | pass |
-| fast peaking time within 10% of 0.3 us | 0.27 to 0.33 us | 0.309 us |  |  | 6.3% | extracted core | pass |
+| amp, nsink, vbpf and vcn at start against the settled operating point | at most 5 mV | 2.017 / 1.518 mV | 0.623 / 0.262 mV | 2.803 / 0.599 mV | 44% (ff_hot) | extracted core | pass |
+| fast baseline against vref at start, against its value at the settled operating point | at most 0.3 mV | 0.0315 / 0.00345 mV | 0.0174 / 0.00187 mV | 0.0394 / 0.00327 mV | 87% (ff_hot) | extracted core | pass |
+| how far any saved node leaves the rails during the supply ramp, at most a junction drop | at most 0.5 V | 9.49e-18 V | 0.000739 V | 1.07e-17 V | large | extracted core | pass |
+| slow gain with 0.5 nA of leakage | 15 to 30 mV/fC | 20.78 mV/fC | 17.91 mV/fC | 23.30 mV/fC | 19% (ss_cold) | extracted core | pass |
+| slow peaking time with 0.5 nA of leakage | 1.5 to 2.5 us | 1.813 us | 2.009 us | 1.562 us | 4.1% (ff_hot) | extracted core | pass |
+| slow gain, every mismatch sample | 15 to 30 mV/fC | 20.72 to 25.43 mV/fC over all |  |  | 15% (ff_hot) | extracted core | pass |
+| slow peaking time, every mismatch sample | 1.5 to 2.5 us | 1.765 to 2.457 us over all |  |  | 1.7% (ss_cold) | extracted core | pass |
+| fast peaking time within 10% of 0.3 us | 0.27 to 0.33 us | 0.290 us |  |  | 7.3% | extracted core | pass |
 | detector model's noise current density over 2 q ileak, at 1 kHz | 0.98 to 1.02 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 2% (tt) | schematic | pass |
-| ENC from the model, 7 pF, 0.05 nA | at most 250 e- | 167.9 e- | 140.2 e- | 203.6 e- | 19% (ff_hot) | model | pass |
+| ENC from the model, 7 pF, 0.05 nA | at most 250 e- | 155.7 e- | 130.3 e- | 186.0 e- | 26% (ff_hot) | model | pass |
+| preamplifier loop gain at 100 kHz with a 7 pF detector | at least 30 dB | 34.52 dB | 36.78 dB | 31.00 dB | 3.3% (ff_hot) | extracted core | pass |
+| least V_DS - V_DSAT over the devices that must be saturated, at 0.05 and 0.5 nA and vref 0.63 to 0.67 V | at least 100 mV | 172.7 mV | 110.3 mV | 153.9 mV | 10% (ss_cold) | extracted core | pass |
+| largest excursion of the slow tail from its baseline, either sign, against the peak, 0.05 nA | at most 3 % | 7.392 % | 9.279 % | 6.023 % | missed by 2.1e+02% (ss_cold) | extracted core | fail |
+| largest excursion of the slow tail from its baseline, either sign, against the peak, 0.5 nA | at most 3 % | 23.46 % | 25.81 % | 21.22 % | missed by 7.6e+02% (ss_cold) | extracted core | fail |
+| slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.05 nA | at most 2 % | 7.571 % | 9.983 % | 5.524 % | missed by 4e+02% (ss_cold) | extracted core | fail |
+| slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.5 nA | at most 2 % | 11.77 % | 14.15 % | 9.087 % | missed by 6.1e+02% (ss_cold) | extracted core | fail |
+| slow gain at 122.06 keV against that at 59.54 keV, 0.05 nA | at most 1 % | 0.894 % | 1.578 % | 0.439 % | missed by 58% (ss_cold) | extracted core | fail |
+| slow gain at 122.06 keV against that at 59.54 keV, 0.5 nA | at most 1 % | 3.712 % | 4.836 % | 3.144 % | missed by 3.8e+02% (ss_cold) | extracted core | fail |
 
 ## Every value
 
@@ -170,132 +183,132 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 166.7 e- | extracted core |
-| ss_cold cd=7p ileak=0.05n | 141.4 e- | extracted core |
-| ff_hot cd=7p ileak=0.05n | 196.6 e- | extracted core |
+| tt cd=7p ileak=0.05n | 155.7 e- | extracted core |
+| ss_cold cd=7p ileak=0.05n | 130.9 e- | extracted core |
+| ff_hot cd=7p ileak=0.05n | 184.9 e- | extracted core |
 
 **slow_gain**: slow charge gain (15 to 30 mV/fC)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 22.08 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n | 19.53 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n | 21.27 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n | 23.34 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n | 20.91 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n | 25.30 mV/fC | extracted core |
 
 **slow_peaking**: slow peaking time, within 25% of 2 us (1.5 to 2.5 us)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 2.130 us | extracted core |
-| ss_cold cd=7p ileak=0.05n | 2.403 us | extracted core |
-| ff_hot cd=7p ileak=0.05n | 1.811 us | extracted core |
+| tt cd=7p ileak=0.05n | 2.119 us | extracted core |
+| ss_cold cd=7p ileak=0.05n | 2.441 us | extracted core |
+| ff_hot cd=7p ileak=0.05n | 1.774 us | extracted core |
 
 **slow_baseline_shift**: slow baseline shift when leakage rises from 0.05 to 0.5 nA (at most 50 mV)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p | 0.000753 mV | extracted core |
-| ss_cold cd=7p | 0.000148 mV | extracted core |
-| ff_hot cd=7p | 0.0201 mV | extracted core |
+| tt cd=7p | 0.000594 mV | extracted core |
+| ss_cold cd=7p | 4.57e-05 mV | extracted core |
+| ff_hot cd=7p | 0.0458 mV | extracted core |
 
 **residual_offset**: discriminator offset after trim, referred to input through the fast gain, every mismatch sample (+-0.3 fC)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n sample 1 | -0.0987 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 2 | 0.0689 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 3 | 0.0523 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 4 | -0.0538 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 5 | -0.0642 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 6 | 0.0883 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 7 | 0.0555 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 8 | 0.125 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 9 | -0.0892 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 10 | -0.0572 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 1 | 0.0662 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 2 | 0.0785 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 3 | -0.0195 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 4 | -0.0790 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 5 | -0.0601 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 6 | 0.127 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 7 | 0.151 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 8 | -0.0216 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 9 | -0.0309 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 10 | 0.0566 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 1 | -0.00556 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 2 | 0.148 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 3 | -0.0521 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 4 | -0.0936 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 5 | -0.00469 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 6 | 0.160 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 7 | 0.0457 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 8 | 0.0297 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 9 | -0.0482 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 10 | -0.0648 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 1 | -0.0752 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 2 | 0.132 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 3 | -0.196 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 4 | 0.0520 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 5 | -0.0438 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 6 | 0.0576 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 7 | 0.138 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 8 | 0.113 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 9 | -0.0713 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 10 | 0.0343 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 1 | 0.000690 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 2 | -0.0745 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 3 | 0.103 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 4 | 0.00110 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 5 | 0.0422 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 6 | 0.150 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 7 | 0.0475 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 8 | 0.0484 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 9 | 0.0454 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 10 | 0.00803 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 1 | -0.0695 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 2 | -0.00903 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 3 | 0.0566 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 4 | -0.117 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 5 | -0.0730 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 6 | -0.0680 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 7 | -0.132 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 8 | -0.0435 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 9 | -0.0128 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 10 | -0.0512 fC | extracted core |
 
 **raw_offset**: discriminator offset before trim, sigma over the mismatch samples (printed only) (printed)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n, sigma of 10 samples | 0.0820 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n, sigma of 10 samples | 0.105 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n, sigma of 10 samples | 0.146 fC | extracted core |
+| tt cd=7p ileak=0.05n, sigma of 10 samples | 0.0833 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n, sigma of 10 samples | 0.0796 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n, sigma of 10 samples | 0.0753 fC | extracted core |
 
 **preamp_phase_margin**: preamplifier loop phase margin, detector 1 to 7 pF (at least 55 deg)
 
 | where | value | from |
 |---|---|---|
-| tt cd=1p | 85 deg | extracted core |
-| tt cd=3p | 88 deg | extracted core |
-| tt cd=7p | 91 deg | extracted core |
-| ss_cold cd=1p | 85 deg | extracted core |
-| ss_cold cd=3p | 88 deg | extracted core |
-| ss_cold cd=7p | 90 deg | extracted core |
-| ff_hot cd=1p | 89 deg | extracted core |
-| ff_hot cd=3p | 94 deg | extracted core |
-| ff_hot cd=7p | 102 deg | extracted core |
+| tt cd=1p | 72 deg | extracted core |
+| tt cd=3p | 75 deg | extracted core |
+| tt cd=7p | 77 deg | extracted core |
+| ss_cold cd=1p | 70 deg | extracted core |
+| ss_cold cd=3p | 73 deg | extracted core |
+| ss_cold cd=7p | 76 deg | extracted core |
+| ff_hot cd=1p | 74 deg | extracted core |
+| ff_hot cd=3p | 76 deg | extracted core |
+| ff_hot cd=7p | 78 deg | extracted core |
 
 **power**: supply power at 1.8 V, idle, from a transient (at most 0.65 mW)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.454 mW | extracted core |
+| tt cd=7p ileak=0.05n | 0.498 mW | extracted core |
 
 **slow_shaper_phase_margin**: slow shaper loop phase margin (at least 55 deg)
 
 | where | value | from |
 |---|---|---|
-| tt | 73 deg | extracted core |
-| ss_cold | 74 deg | extracted core |
-| ff_hot | 73 deg | extracted core |
+| tt | 92 deg | extracted core |
+| ss_cold | 92 deg | extracted core |
+| ff_hot | 93 deg | extracted core |
 
 **fast_shaper_phase_margin**: fast shaper loop phase margin (at least 55 deg)
 
 | where | value | from |
 |---|---|---|
-| tt | 85 deg | extracted core |
+| tt | 91 deg | extracted core |
 | ss_cold | 81 deg | extracted core |
-| ff_hot | 89 deg | extracted core |
+| ff_hot | 95 deg | extracted core |
 
 **model_agreement**: model ENC against transistor .noise ENC, same corner (at most 15 %)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.641 % | model |
-| ss_cold cd=7p ileak=0.05n | 0.861 % | model |
-| ff_hot cd=7p ileak=0.05n | 3.508 % | model |
+| tt cd=7p ileak=0.05n | 0.167 % | model |
+| ss_cold cd=7p ileak=0.05n | 0.479 % | model |
+| ff_hot cd=7p ileak=0.05n | 0.350 % | model |
 
 **enc_typical**: ENC at typical, 7 pF (at most 150 e-)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 166.7 e- | extracted core |
+| tt cd=7p ileak=0.05n | 155.7 e- | extracted core |
 
 **fwhm_am241**: 59.54 keV line FWHM at 0 C, from the model (at most 1.7 keV)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n temp=0 | 1.397 keV | model |
+| tt cd=7p ileak=0.05n temp=0 | 1.301 keV | model |
 
 **logic_bench**: self-checking bench around the calibration model (0 failures)
 
@@ -354,23 +367,23 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 22.07 mV/fC | extracted core |
-| tt cd=7p ileak=0.5n | 19.24 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n | 19.48 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.5n | 16.20 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n | 21.28 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.5n | 20.80 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n | 23.34 mV/fC | extracted core |
+| tt cd=7p ileak=0.5n | 20.78 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n | 20.86 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.5n | 17.86 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n | 25.30 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.5n | 23.30 mV/fC | extracted core |
 
 **powerup_slow_peaking**: slow peaking time of the deposit after power-up (1.5 to 2.5 us)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 2.131 us | extracted core |
-| tt cd=7p ileak=0.5n | 1.766 us | extracted core |
-| ss_cold cd=7p ileak=0.05n | 2.417 us | extracted core |
-| ss_cold cd=7p ileak=0.5n | 1.935 us | extracted core |
-| ff_hot cd=7p ileak=0.05n | 1.812 us | extracted core |
-| ff_hot cd=7p ileak=0.5n | 1.561 us | extracted core |
+| tt cd=7p ileak=0.05n | 2.122 us | extracted core |
+| tt cd=7p ileak=0.5n | 1.815 us | extracted core |
+| ss_cold cd=7p ileak=0.05n | 2.457 us | extracted core |
+| ss_cold cd=7p ileak=0.5n | 2.023 us | extracted core |
+| ff_hot cd=7p ileak=0.05n | 1.775 us | extracted core |
+| ff_hot cd=7p ileak=0.5n | 1.562 us | extracted core |
 
 **powerup_trim**: the power-up trim code equals that of a second calibration in the same run, started later (at most 0 codes)
 
@@ -387,123 +400,123 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.178 mV | extracted core |
-| tt cd=7p ileak=0.5n | 0.0122 mV | extracted core |
-| ss_cold cd=7p ileak=0.05n | 0.363 mV | extracted core |
-| ss_cold cd=7p ileak=0.5n | 0.371 mV | extracted core |
-| ff_hot cd=7p ileak=0.05n | 0.601 mV | extracted core |
-| ff_hot cd=7p ileak=0.5n | 0.0306 mV | extracted core |
+| tt cd=7p ileak=0.05n | 2.017 mV | extracted core |
+| tt cd=7p ileak=0.5n | 1.518 mV | extracted core |
+| ss_cold cd=7p ileak=0.05n | 0.623 mV | extracted core |
+| ss_cold cd=7p ileak=0.5n | 0.262 mV | extracted core |
+| ff_hot cd=7p ileak=0.05n | 2.803 mV | extracted core |
+| ff_hot cd=7p ileak=0.5n | 0.599 mV | extracted core |
 
 **powerup_baseline**: fast baseline against vref at start, against its value at the settled operating point (at most 0.3 mV)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.0107 mV | extracted core |
-| tt cd=7p ileak=0.5n | 0.000383 mV | extracted core |
-| ss_cold cd=7p ileak=0.05n | 0.00286 mV | extracted core |
-| ss_cold cd=7p ileak=0.5n | 0.000323 mV | extracted core |
-| ff_hot cd=7p ileak=0.05n | 0.0210 mV | extracted core |
-| ff_hot cd=7p ileak=0.5n | 0.000385 mV | extracted core |
+| tt cd=7p ileak=0.05n | 0.0315 mV | extracted core |
+| tt cd=7p ileak=0.5n | 0.00345 mV | extracted core |
+| ss_cold cd=7p ileak=0.05n | 0.0174 mV | extracted core |
+| ss_cold cd=7p ileak=0.5n | 0.00187 mV | extracted core |
+| ff_hot cd=7p ileak=0.05n | 0.0394 mV | extracted core |
+| ff_hot cd=7p ileak=0.5n | 0.00327 mV | extracted core |
 
 **powerup_rails**: how far any saved node leaves the rails during the supply ramp, at most a junction drop (at most 0.5 V)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 1.91e-05 V | extracted core |
-| ss_cold cd=7p ileak=0.05n | 2.24e-19 V | extracted core |
-| ff_hot cd=7p ileak=0.05n | 1.54e-05 V | extracted core |
+| tt cd=7p ileak=0.05n | 9.49e-18 V | extracted core |
+| ss_cold cd=7p ileak=0.05n | 0.000739 V | extracted core |
+| ff_hot cd=7p ileak=0.05n | 1.07e-17 V | extracted core |
 
 **slow_gain_high_leakage**: slow gain with 0.5 nA of leakage (15 to 30 mV/fC)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p | 19.25 mV/fC | extracted core |
-| ss_cold cd=7p | 16.26 mV/fC | extracted core |
-| ff_hot cd=7p | 20.81 mV/fC | extracted core |
+| tt cd=7p | 20.78 mV/fC | extracted core |
+| ss_cold cd=7p | 17.91 mV/fC | extracted core |
+| ff_hot cd=7p | 23.30 mV/fC | extracted core |
 
 **slow_peaking_high_leakage**: slow peaking time with 0.5 nA of leakage (1.5 to 2.5 us)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p | 1.765 us | extracted core |
-| ss_cold cd=7p | 1.923 us | extracted core |
-| ff_hot cd=7p | 1.561 us | extracted core |
+| tt cd=7p | 1.813 us | extracted core |
+| ss_cold cd=7p | 2.009 us | extracted core |
+| ff_hot cd=7p | 1.562 us | extracted core |
 
 **slow_gain_mismatch**: slow gain, every mismatch sample (15 to 30 mV/fC)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n sample 1 | 22.00 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 2 | 21.87 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 3 | 21.91 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 4 | 22.12 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 5 | 22.15 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 6 | 21.68 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 7 | 22.33 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 8 | 22.13 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 9 | 21.96 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 10 | 21.87 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 1 | 19.41 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 2 | 19.30 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 3 | 19.29 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 4 | 19.57 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 5 | 19.64 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 6 | 18.93 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 7 | 19.89 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 8 | 19.60 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 9 | 19.34 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 10 | 19.26 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 1 | 21.21 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 2 | 20.93 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 3 | 21.04 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 4 | 21.41 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 5 | 21.17 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 6 | 21.05 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 7 | 21.29 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 8 | 21.26 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 9 | 21.26 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 10 | 21.00 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 1 | 23.26 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 2 | 23.35 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 3 | 23.35 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 4 | 23.46 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 5 | 23.37 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 6 | 23.23 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 7 | 23.35 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 8 | 23.31 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 9 | 23.20 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 10 | 23.26 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 1 | 20.80 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 2 | 20.91 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 3 | 20.90 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 4 | 21.04 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 5 | 20.93 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 6 | 20.76 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 7 | 20.92 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 8 | 20.87 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 9 | 20.72 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 10 | 20.83 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 1 | 25.22 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 2 | 25.31 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 3 | 25.31 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 4 | 25.43 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 5 | 25.34 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 6 | 25.19 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 7 | 25.30 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 8 | 25.27 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 9 | 25.15 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 10 | 25.22 mV/fC | extracted core |
 
 **slow_peaking_mismatch**: slow peaking time, every mismatch sample (1.5 to 2.5 us)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n sample 1 | 2.118 us | extracted core |
+| tt cd=7p ileak=0.05n sample 1 | 2.130 us | extracted core |
 | tt cd=7p ileak=0.05n sample 2 | 2.121 us | extracted core |
-| tt cd=7p ileak=0.05n sample 3 | 2.113 us | extracted core |
-| tt cd=7p ileak=0.05n sample 4 | 2.134 us | extracted core |
-| tt cd=7p ileak=0.05n sample 5 | 2.135 us | extracted core |
-| tt cd=7p ileak=0.05n sample 6 | 2.087 us | extracted core |
-| tt cd=7p ileak=0.05n sample 7 | 2.149 us | extracted core |
-| tt cd=7p ileak=0.05n sample 8 | 2.134 us | extracted core |
-| tt cd=7p ileak=0.05n sample 9 | 2.114 us | extracted core |
-| tt cd=7p ileak=0.05n sample 10 | 2.116 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 1 | 2.385 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 2 | 2.381 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 3 | 2.372 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 4 | 2.410 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 5 | 2.415 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 6 | 2.315 us | extracted core |
+| tt cd=7p ileak=0.05n sample 3 | 2.119 us | extracted core |
+| tt cd=7p ileak=0.05n sample 4 | 2.122 us | extracted core |
+| tt cd=7p ileak=0.05n sample 5 | 2.115 us | extracted core |
+| tt cd=7p ileak=0.05n sample 6 | 2.109 us | extracted core |
+| tt cd=7p ileak=0.05n sample 7 | 2.121 us | extracted core |
+| tt cd=7p ileak=0.05n sample 8 | 2.125 us | extracted core |
+| tt cd=7p ileak=0.05n sample 9 | 2.105 us | extracted core |
+| tt cd=7p ileak=0.05n sample 10 | 2.119 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 1 | 2.457 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 2 | 2.445 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 3 | 2.440 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 4 | 2.448 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 5 | 2.438 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 6 | 2.420 us | extracted core |
 | ss_cold cd=7p ileak=0.05n sample 7 | 2.443 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 8 | 2.411 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 9 | 2.373 us | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 10 | 2.376 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 1 | 1.803 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 2 | 1.809 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 3 | 1.802 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 4 | 1.813 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 5 | 1.813 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 6 | 1.792 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 7 | 1.819 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 8 | 1.814 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 9 | 1.802 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 10 | 1.805 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 8 | 2.450 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 9 | 2.415 us | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 10 | 2.439 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 1 | 1.783 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 2 | 1.775 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 3 | 1.774 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 4 | 1.775 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 5 | 1.770 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 6 | 1.768 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 7 | 1.775 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 8 | 1.778 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 9 | 1.765 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 10 | 1.775 us | extracted core |
 
 **fast_peaking**: fast peaking time within 10% of 0.3 us (0.27 to 0.33 us)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.309 us | extracted core |
+| tt cd=7p ileak=0.05n | 0.290 us | extracted core |
 
 **detector_shot_noise**: detector model's noise current density over 2 q ileak, at 1 kHz (0.98 to 1.02)
 
@@ -520,6 +533,70 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 167.9 e- | model |
-| ss_cold cd=7p ileak=0.05n | 140.2 e- | model |
-| ff_hot cd=7p ileak=0.05n | 203.6 e- | model |
+| tt cd=7p ileak=0.05n | 155.7 e- | model |
+| ss_cold cd=7p ileak=0.05n | 130.3 e- | model |
+| ff_hot cd=7p ileak=0.05n | 186.0 e- | model |
+
+**preamp_loop_gain**: preamplifier loop gain at 100 kHz with a 7 pF detector (at least 30 dB)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p | 34.52 dB | extracted core |
+| ss_cold cd=7p | 36.78 dB | extracted core |
+| ff_hot cd=7p | 31.00 dB | extracted core |
+
+**saturation_margin**: least V_DS - V_DSAT over the devices that must be saturated, at 0.05 and 0.5 nA and vref 0.63 to 0.67 V (at least 100 mV)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p | 172.7 mV | extracted core |
+| ss_cold cd=7p | 110.3 mV | extracted core |
+| ff_hot cd=7p | 153.9 mV | extracted core |
+
+**slow_undershoot_low_leakage**: largest excursion of the slow tail from its baseline, either sign, against the peak, 0.05 nA (at most 3 %)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p | 7.392 % | extracted core |
+| ss_cold cd=7p | 9.279 % | extracted core |
+| ff_hot cd=7p | 6.023 % | extracted core |
+
+**slow_undershoot_high_leakage**: largest excursion of the slow tail from its baseline, either sign, against the peak, 0.5 nA (at most 3 %)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p | 23.46 % | extracted core |
+| ss_cold cd=7p | 25.81 % | extracted core |
+| ff_hot cd=7p | 21.22 % | extracted core |
+
+**slow_pileup_low_leakage**: slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.05 nA (at most 2 %)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p | 7.571 % | extracted core |
+| ss_cold cd=7p | 9.983 % | extracted core |
+| ff_hot cd=7p | 5.524 % | extracted core |
+
+**slow_pileup_high_leakage**: slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.5 nA (at most 2 %)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p | 11.77 % | extracted core |
+| ss_cold cd=7p | 14.15 % | extracted core |
+| ff_hot cd=7p | 9.087 % | extracted core |
+
+**slow_linearity_low_leakage**: slow gain at 122.06 keV against that at 59.54 keV, 0.05 nA (at most 1 %)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p | 0.894 % | extracted core |
+| ss_cold cd=7p | 1.578 % | extracted core |
+| ff_hot cd=7p | 0.439 % | extracted core |
+
+**slow_linearity_high_leakage**: slow gain at 122.06 keV against that at 59.54 keV, 0.5 nA (at most 1 %)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p | 3.712 % | extracted core |
+| ss_cold cd=7p | 4.836 % | extracted core |
+| ff_hot cd=7p | 3.144 % | extracted core |

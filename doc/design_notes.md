@@ -301,9 +301,9 @@ leakages and with vref at 0.63, 0.65 and 0.67 V. It leaves out switches, Rf and 
 filter pass devices, MOS capacitors, dummies, diodes (also a mirror output whose drain is held at
 its gate through devices held on), the comparator's decided gain nodes and the trim DAC's
 switched sources, each with its reason in the run's `headroom_table.csv`. After the changes
-below the least margin on the schematic is 173 mV at tt (discriminator tail), 110 mV at ss_cold
-(fast shaper tail, vref 0.67 V) and 153 mV at ff_hot (preamplifier), from
-`signoff sim signoff/mastrel.toml headroom --schematic` at each corner.
+below the least margin is 173 mV at tt (discriminator tail), 110 mV at ss_cold (fast shaper
+tail, vref 0.67 V) and 154 mV at ff_hot (preamplifier), in the sign-off run of 076e479 with the
+core extracted.
 
 ## The shaper and discriminator tails
 
@@ -345,8 +345,9 @@ costs about 3.7% of the noise power for its 3 to 4 dB of loop gain.
 
 With Cf at 150 fF (next section) the `loop` bench on the schematic gives 35.5, 37.8 and 31.6 dB
 at 100 kHz and 7 pF at tt, ss_cold and ff_hot, and a phase margin of 66.7, 63.0 and 69.4 deg at
-1 pF. The row `preamp_loop_gain` holds at least 30 dB at every corner. The ff_hot figure has
-1.6 dB to spare.
+1 pF. In the sign-off run of 076e479, with the core extracted, the loop gain is 34.5, 36.8 and
+31.0 dB and the phase margin 70 to 78 deg from 1 to 7 pF. The row `preamp_loop_gain` holds at
+least 30 dB at every corner, and ff_hot has only 1.0 dB to spare.
 
 ## Rf nearer weak-inversion saturation, and the slow peak at 0.5 nA
 
@@ -362,9 +363,10 @@ hidden part of Rf's faster discharge. The slow peak then spanned 1.46 to 2.46 us
 
 Two changes bring it back. The copy is 7/1, which puts Rf at 30, 26 and 34 mV (tt, ss_cold,
 ff_hot) at 0.05 nA, and Cf went from 100 to 150 fF, which lengthens Rf Cf by half; the slow
-shaper's R2 went to 49 units and C2 to a 20.2 um plate to keep the gain. On the schematic the
-slow peak is then 2.45 us at ss_cold and 0.05 nA and 1.54 us at ff_hot and 0.5 nA, with about
-2% left at each end (`baseline` and `channel` benches). The larger Cf also raises the loop's
+shaper's R2 went to 49 units and C2 to a 20.2 um plate to keep the gain, and its resistor unit
+was trimmed to 47.5 um. In the sign-off run of 076e479 (extracted core) the slow peak is 2.44 us
+at ss_cold and 0.05 nA (2.4% inside the window, 2.46 us on the worst mismatch sample) and
+1.56 us at ff_hot and 0.5 nA (4.1%). The larger Cf also raises the loop's
 feedback factor, which is what lets the loop gain above hold at ff_hot. Rf's share of the noise
 is 12% at tt (table above).
 
@@ -422,10 +424,11 @@ The stretch row asks for 150 e- at tt. The attempts on the schematic (`noise` be
 1. Rf nearer saturation (V_DS 75 mV) with the pole-zero copies: 153.6 e-.
 2. The regulated-cascode amplifier, sinks at 0.37 V of poly and Rf at 57 mV: 156.5 e- (slow
    peak 1.75 us, shorter than the 2 us the series noise is weighed at).
-3. The design as built, Rf at 30 mV and Cf at 150 fF: 152.2 e-.
+3. The design as built, Rf at 30 mV and Cf at 150 fF: 152.2 e-, and 155.7 e- with the core
+   extracted in the sign-off run of 076e479.
 
 The input device makes half of the noise at tt; Rf, the sinks and the slow shaper about 12%
-each. The row is listed in `signoff/pending` with the best figure of the sign-off run.
+each. The row is listed in `signoff/pending` with these figures.
 
 ## Cf in the extraction
 
@@ -435,5 +438,6 @@ coupling between `in` and `fb` (5.7%, from `cells.spice` of the `channel` run at
 sign-off run), most of it between the plates' edges and the wires that reach them. The kit's MIM
 model already carries a perimeter term, so part of that fringe may be counted twice; no
 measurement here can say how much, and the benches simulate the extraction as it is. The slow
-gain at tt is 24.7 mV/fC on the schematic (`channel`, `--schematic`) and in the extracted runs
-of the sign-off run it reads as the README's results table gives it.
+gain at tt is 24.7 mV/fC on the schematic (`channel` with `--schematic`) and 23.3 mV/fC in the
+sign-off run of 076e479 with the core extracted, 5.6% lower, as Q/Cf predicts for the added
+coupling.
