@@ -255,31 +255,11 @@ def switched_nets(devices, logic):
     return found
 
 
-def anchored_nets(devices):
-    """Nets joined through devices held on, such as filter pass devices and MOS resistors.
-
-    A device whose gate and drain are joined this way is a diode at DC, like a mirror output
-    whose drain is held at its own gate through a resistor."""
-    parent = {}
-
-    def root(net):
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
-
-    for device in devices:
-        on_rail = LOW if device.polarity == "p" else HIGH
-        if device.gate == on_rail and device.drain not in (LOW, HIGH) and device.source not in (LOW, HIGH):
-            parent[root(device.drain)] = root(device.source)
-    return root
-
-
 def classify(devices, logic):
     """Mark each device judged, or left out with the reason."""
     rails = {HIGH, LOW}
     swinging = swinging_nets(devices, logic)
     switched = switched_nets(devices, logic)
-    joined = anchored_nets(devices)
     for device in devices:
         on_rail = LOW if device.polarity == "p" else HIGH
         off_rail = HIGH if device.polarity == "p" else LOW
@@ -301,8 +281,6 @@ def classify(devices, logic):
             reason = ("held on", f"gate on {on_rail}")
         elif device.gate == off_rail:
             reason = ("held off", f"gate on {off_rail}")
-        elif device.gate not in ends and any(joined(device.gate) == joined(end) for end in ends - {LOW, HIGH}):
-            reason = ("diode-connected", "drain held at its gate through devices held on")
         elif ends & switched:
             reason = ("switched source", f"{min(ends & switched)} reaches the circuit only through switches")
         elif ends & swinging:

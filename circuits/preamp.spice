@@ -59,8 +59,9 @@ xmpl x vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=8 ad=34.8 as=34.8 pd=240
 xcc x vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ with the node's own 0.5 pF sets the crossover
 
 * buffer to the feedback node
-* Native followers keep the high-impedance node off the pole-zero copies' gate capacitance
-* and level-shift it by only 0.05 to 0.15 V, less at ff_hot where the load needs the room.
+* Native followers keep the high-impedance node off the load on amp (Rf, the output
+* follower's gate, the reset switch) and level-shift it by only 0.05 to 0.15 V, less at ff_hot
+* where the load needs the room.
 * Substrate bulk, as natives have no well.
 xmf1 vdd x amp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.6 ps=200.6 $ one of four, 5 uA each, weak inversion
 xmf2 vdd x amp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.6 ps=200.6 $ one of four, 5 uA each, weak inversion
@@ -82,7 +83,7 @@ xsxn x por amp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 xsxp x por_n amp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for an lvt PMOS
 
 * feedback network
-xcf in fb sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48
+xcf in fb sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48 $ 150 fF: Rf Cf long enough for the slow peak at 0.5 nA, and more loop gain
 * weak inversion, source on the amp side, isolated p-well at its source
 xrf in vgrf fb fb sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 

@@ -96,22 +96,6 @@ def test_a_new_copy_of_rf_and_a_pmos_resistor_are_left_out(tmp_path):
     assert reasons["xfe.x10"] == "held on, gate on vss"
 
 
-def test_a_mirror_output_held_at_its_own_gate_counts_as_a_diode(tmp_path):
-    cells = netlist(tmp_path, [
-        "xdiode pzb pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20",
-        "xout pz pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20",
-        "xhold0 pzb vss hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20",
-        "xhold1 hold vss pz vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20",
-        "xother pz2 pzb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20",
-        "xsink2 pz2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1",
-    ], cell="front")
-    devices, _, _ = headroom.load_design([cells, DECK], blocks=BLOCKS)
-    reasons = {device.name: device.reason for device in devices}
-    assert reasons["xfe.xout"] == "diode-connected, drain held at its gate through devices held on"
-    assert reasons["xfe.xhold0"] == "held on, gate on vss"
-    assert reasons["xfe.xother"] == "required saturated"
-
-
 def test_a_device_outside_the_analog_cells_fails(tmp_path):
     with open(CELLS) as handle:
         text = handle.read().replace("cw_out out vss 30f", "xstray out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1")

@@ -298,8 +298,7 @@ diodes whose sum did not follow what the sinks need: `fold` sat 0.61 V up at ss_
 
 The `headroom` bench now does this for every device the design needs saturated, at both
 leakages and with vref at 0.63, 0.65 and 0.67 V. It leaves out switches, Rf and its replica,
-filter pass devices, MOS capacitors, dummies, diodes (also a mirror output whose drain is held at
-its gate through devices held on), the comparator's decided gain nodes and the trim DAC's
+filter pass devices, MOS capacitors, dummies, diodes, the comparator's decided gain nodes and the trim DAC's
 switched sources, each with its reason in the run's `headroom_table.csv`. After the changes
 below the least margin is 173 mV at tt (discriminator tail), 110 mV at ss_cold (fast shaper
 tail, vref 0.67 V) and 154 mV at ff_hot (preamplifier), in the sign-off run of 076e479 with the
@@ -414,8 +413,9 @@ ss_cold and 0.05 nA, and at 450 us still 9.1 mV at ff_hot. Opening the followers
 release draws charge from `nsink` (it jumps 11 mV and settles through its filter), and `amp`
 overshoots by about 18 mV before it returns with a time constant of about 200 us. A smaller
 capacitor on the folding-node reference's filter did not change it. The start is now at 650 us,
-600 us after the release of `por_n`, where the bench's extrapolation from 400 and 450 us leaves
-about 3 mV at ff_hot. The README gives the sequence.
+600 us after the release of `por_n`. In the sign-off run of 076e479 the largest error at the
+start is then 2.8 mV (ff_hot, 0.05 nA) against the 5 mV of row `powerup_bias`. The README gives
+the sequence.
 
 ## Noise at typical
 
