@@ -29,28 +29,58 @@ def integral(values, frequency_hz):
 
 # ENC terms
 
-def enc_series_white_e(density_v2_per_hz, capacitance_f, frequency_hz, weighting_s):
-    """ENC^2 = (C_total / q)^2 * integral of e_w^2(f) (2 pi f)^2 |W(f)|^2 df"""
-    omega = 2 * math.pi * np.asarray(frequency_hz)
-    power = capacitance_f ** 2 * integral(density_v2_per_hz * omega ** 2 * np.abs(weighting_s) ** 2, frequency_hz)
-    return signed_root(power) / ELECTRON_C
+def positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} must be positive, found {value:g}")
+    return value
 
 
-def enc_series_flicker_e(density_v2_per_hz, capacitance_f, frequency_hz, weighting_s):
-    """ENC^2 = (C_total / q)^2 * integral of e_f^2(f) (2 pi f)^2 |W(f)|^2 df, with e_f^2 falling as 1/f"""
-    return enc_series_white_e(density_v2_per_hz, capacitance_f, frequency_hz, weighting_s)
+def weighted_integral(frequency_hz, weighting_s, exponent):
+    """integral of (2 pi f)^exponent |W(f)|^2 df over the run's grid"""
+    omega = 2 * math.pi * np.asarray(frequency_hz, dtype=float)
+    return integral(omega ** exponent * np.abs(weighting_s) ** 2, frequency_hz)
 
 
-def enc_parallel_e(density_a2_per_hz, frequency_hz, weighting_s):
-    """ENC^2 = (1 / q^2) * integral of i_n^2(f) |W(f)|^2 df"""
-    return signed_root(integral(density_a2_per_hz * np.abs(weighting_s) ** 2, frequency_hz)) / ELECTRON_C
+def enc_series_white_e(density_v, capacitance_f, frequency_hz, weighting_s):
+    """ENC^2 q^2 = e_n^2 C_total^2 * integral of (2 pi f)^2 |W(f)|^2 df
+
+    For an ideal CR-RC of time constant tau this is e^2 e_n^2 C_total^2 / (8 tau).
+    """
+    positive("e_n", density_v)
+    power = density_v ** 2 * capacitance_f ** 2 * weighted_integral(frequency_hz, weighting_s, 2)
+    return math.sqrt(power) / ELECTRON_C
 
 
-def enc_output_e(density_v2_per_hz, frequency_hz, volts_per_coulomb):
-    """ENC^2 = integral of v_o^2(f) df / (q h_max)^2, for noise that enters after the preamplifier"""
-    if volts_per_coulomb <= 0:
-        raise ModelError("the gain per coulomb must be positive")
-    return signed_root(integral(density_v2_per_hz, frequency_hz)) / (volts_per_coulomb * ELECTRON_C)
+def enc_series_flicker_e(coefficient_v2, capacitance_f, frequency_hz, weighting_s):
+    """ENC^2 q^2 = K_f C_total^2 * integral of (2 pi f)^2 / f |W(f)|^2 df, with e_f^2 = K_f / f
+
+    For an ideal CR-RC this is e^2 K_f C_total^2 / 2, whatever the time constant.
+    """
+    positive("K_f", coefficient_v2)
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    power = coefficient_v2 * capacitance_f ** 2 * integral(
+        (2 * math.pi) ** 2 * frequency_hz * np.abs(weighting_s) ** 2, frequency_hz)
+    return math.sqrt(power) / ELECTRON_C
+
+
+def enc_parallel_e(density_a, frequency_hz, weighting_s):
+    """ENC^2 q^2 = i_n^2 * integral of |W(f)|^2 df
+
+    For an ideal CR-RC this is e^2 i_n^2 tau / 8.
+    """
+    positive("i_n", density_a)
+    return math.sqrt(density_a ** 2 * weighted_integral(frequency_hz, weighting_s, 0)) / ELECTRON_C
+
+
+def enc_shaper_e(density_v, frequency_hz, shaper_gain, volts_per_coulomb):
+    """ENC^2 q^2 = e_s^2 * integral of |H(f)|^2 df / h_max^2, e_s white at amp and H the gain from amp to slow
+
+    For an ideal CR-RC after an ideal integrator (h_max = 1 / (e Cf)) this is e^2 e_s^2 Cf^2 / (8 tau).
+    """
+    positive("e_s", density_v)
+    positive("the gain per coulomb", volts_per_coulomb)
+    power = density_v ** 2 * integral(np.abs(shaper_gain) ** 2, frequency_hz)
+    return math.sqrt(power) / (volts_per_coulomb * ELECTRON_C)
 
 
 def enc_error_pct(model_e, transistor_e):
@@ -66,22 +96,15 @@ def fano_e(energy_ev):
 
 
 def quadrature(*terms_e):
-    """ENC = sqrt(sum of ENC_i^2), each term keeping its sign squared"""
-    power = sum(math.copysign(term * term, term) for term in terms_e)
-    if power < 0:
-        raise ModelError("the terms add to a negative noise power")
-    return math.sqrt(power)
+    """ENC = sqrt(sum of ENC_i^2)"""
+    if any(not math.isfinite(term) or term < 0 for term in terms_e):
+        raise ModelError("a term is negative or not finite")
+    return math.sqrt(sum(term * term for term in terms_e))
 
 
 def fwhm_kev(enc_e, energy_ev):
     """FWHM = 2.355 w sqrt(ENC^2 + F E / w)"""
     return SIGMA_TO_FWHM * PAIR_ENERGY_EV * 1e-3 * quadrature(enc_e, fano_e(energy_ev))
-
-
-def signed_root(power):
-    # The series and parallel parts come from a fit and can each be slightly negative where
-    # the other dominates, so their sign is kept through the root and added back in quadrature.
-    return math.copysign(math.sqrt(abs(power)), power)
 
 
 # preamplifier and weighting
@@ -135,6 +158,62 @@ def split_series_parallel(detector_f, densities_a2_per_hz, frequency_hz, input_f
     matrix = np.column_stack((np.ones_like(total_pf), total_pf ** 2))
     (parallel, slope), *_ = np.linalg.lstsq(matrix, np.asarray(densities_a2_per_hz), rcond=None)
     return parallel, slope * 1e24 / (2 * math.pi * np.asarray(frequency_hz)) ** 2
+
+
+# scalar parameters from the block runs
+
+def band_median(values, frequency_hz, band_hz):
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    inside = (frequency_hz >= band_hz[0]) & (frequency_hz <= band_hz[1])
+    if not inside.any():
+        raise ModelError(f"no points between {band_hz[0]:g} and {band_hz[1]:g} Hz")
+    values = np.asarray(values, dtype=float)[inside]
+    if not np.all(np.isfinite(values)):
+        raise ModelError("a density in the band is not finite")
+    return float(np.median(values))
+
+
+def white_density(power_per_hz, frequency_hz, band_hz):
+    """sqrt of the median power density over the band, for e_n in V/sqrt(Hz) or i_n in A/sqrt(Hz)"""
+    return math.sqrt(positive("the median power density", band_median(power_per_hz, frequency_hz, band_hz)))
+
+
+def flicker_coefficient(power_per_hz, frequency_hz, band_hz):
+    """K_f = median of f e_f^2(f) over the band, so that e_f^2 = K_f / f"""
+    return positive("K_f", band_median(np.asarray(power_per_hz) * np.asarray(frequency_hz), frequency_hz, band_hz))
+
+
+def referred_density(output_v, gain, frequency_hz, band_hz):
+    """median of v_o(f) / |H(f)| over the band: the output noise referred back through the gain"""
+    return positive("e_s", band_median(np.asarray(output_v) / np.abs(gain), frequency_hz, band_hz))
+
+
+# operating-point estimates printed beside the parameters
+
+BOLTZMANN = 1.380649e-23
+# near weak inversion gamma is n / 2 with n about 1.3, and 2/3 in strong inversion
+CHANNEL_GAMMA = 2 / 3
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / ELECTRON_C
+
+
+def series_estimate(gm_s, temp_c):
+    """e_n = sqrt(4 k T gamma / gm) of the input device"""
+    return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * CHANNEL_GAMMA / positive("gm", gm_s))
+
+
+def parallel_estimate(leakage_a, vds_v, temp_c):
+    """i_n^2 = 2 q (I_F + I_R) + 2 q I_leak, with I_F - I_R = I_leak and I_F / I_R = exp(V_DS / U_T)
+
+    The two conditions give I_F + I_R = I_leak coth(V_DS / 2 U_T).
+    """
+    positive("the leakage", leakage_a)
+    ratio = abs(vds_v) / (2 * thermal_voltage(temp_c))
+    if ratio == 0:
+        raise ModelError("Rf has no voltage across it")
+    return math.sqrt(2 * ELECTRON_C * leakage_a * (1 / math.tanh(ratio) + 1))
 
 
 # pulses and lines

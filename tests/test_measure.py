@@ -93,6 +93,69 @@ def test_enc_refuses_a_falling_frequency_axis_and_a_zero_gain():
         measure.enc(np.array([1.0, 2.0]), np.array([1.0, 1.0]), 0.0)
 
 
+# The noise bench's own files, with an exact CR-RC pulse and a flat spectrum. 2.635 fC giving 60 mV
+# is 22.77 mV/fC, and 0.4 uV/sqrt(Hz) from 100 Hz to 100 MHz is 4.0 mV rms, which at
+# 60 mV per 16,447 electrons is 1096.5 e-. A factor of 2 in the charge or the gain moves both.
+NOISE_CHARGE = 2.635e-15
+NOISE_AMPLITUDE = 0.060
+NOISE_DENSITY = 0.4e-6
+
+
+def write_noise(folder, charge=NOISE_CHARGE, amplitude=NOISE_AMPLITUDE, density=NOISE_DENSITY, tau=2e-6):
+    time = grid(20e-6, 5e-9, 5e-6)
+    write(folder / "noise_pulse.dat", {"time": time, "v(slow)": 0.65 + cr_rc(time, 5e-6, tau, amplitude),
+                                       "i(vqsense)": current_pulse(time, 5e-6, charge)})
+    frequency = np.logspace(2, 8, 301)
+    write(folder / "noise_spectrum.dat", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, density)})
+
+
+def noise_enc(charge=NOISE_CHARGE, amplitude=NOISE_AMPLITUDE, density=NOISE_DENSITY):
+    return density * math.sqrt(1e8 - 1e2) / (amplitude / (charge / measure.ELECTRON))
+
+
+def test_noise_bench_against_the_closed_form(tmp_path):
+    write_noise(tmp_path)
+    figures = measure.noise(str(tmp_path), VDD)
+    assert noise_enc() == pytest.approx(1096.5, rel=1e-3)
+    assert figures["enc_e"] == pytest.approx(noise_enc(), rel=5e-3)
+    assert figures["slow_gain_mv_fc"] == pytest.approx(22.77, rel=5e-3)
+    assert figures["slow_peak_us"] == pytest.approx(2.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("charge, amplitude, density", [
+    (2 * NOISE_CHARGE, NOISE_AMPLITUDE, NOISE_DENSITY),
+    (NOISE_CHARGE, 2 * NOISE_AMPLITUDE, NOISE_DENSITY),
+    (NOISE_CHARGE, NOISE_AMPLITUDE, 2 * NOISE_DENSITY),
+])
+def test_noise_bench_follows_charge_gain_and_density(tmp_path, charge, amplitude, density):
+    write_noise(tmp_path, charge, amplitude, density)
+    found = measure.noise(str(tmp_path), VDD)["enc_e"]
+    assert found == pytest.approx(noise_enc(charge, amplitude, density), rel=5e-3)
+    assert abs(found / noise_enc() - 1) > 0.4
+
+
+@pytest.mark.parametrize("name", ["noise_pulse.dat", "noise_spectrum.dat"])
+def test_noise_bench_with_a_file_missing_fails(tmp_path, name):
+    write_noise(tmp_path)
+    os.remove(tmp_path / name)
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.noise(str(tmp_path), VDD)
+
+
+def test_noise_bench_with_a_garbled_spectrum_fails(tmp_path):
+    write_noise(tmp_path)
+    with open(tmp_path / "noise_spectrum.dat", "a") as handle:
+        handle.write("1.0e9 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path), VDD)
+
+
+def test_noise_bench_without_a_pulse_fails(tmp_path):
+    write_noise(tmp_path, amplitude=1e-6)
+    with pytest.raises(measure.MeasureError, match="no pulse"):
+        measure.noise(str(tmp_path), VDD)
+
+
 # edges and trip points
 
 def test_rising_edges_count_each_pulse_once_through_chatter():

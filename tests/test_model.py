@@ -22,22 +22,62 @@ def cr_rc_weighting(tau):
     return EULER * tau / (1 + (2 * math.pi * FREQUENCY * tau) ** 2)
 
 
-# ENC against the CR-RC closed form, ENC^2 q^2 = (e^2 / 8) (i_n^2 tau + e_n^2 C^2 / tau)
+# ENC against the CR-RC closed forms:
+# ENC^2 q^2 = (e^2 / 8) (i_n^2 tau + e_n^2 C^2 / tau) + (e^2 / 2) K_f C^2
 
 @pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
-def test_series_white_cr_rc(tau):
-    density, capacitance = (3e-9) ** 2, 10e-12
-    expected = math.sqrt(EULER ** 2 / 8 * density * capacitance ** 2 / tau) / nm.ELECTRON_C
-    found = nm.enc_series_white_e(np.full_like(FREQUENCY, density), capacitance, FREQUENCY, cr_rc_weighting(tau))
+@pytest.mark.parametrize("capacitance", [3e-12, 12e-12])
+def test_series_white_cr_rc(tau, capacitance):
+    density = 3e-9
+    expected = math.sqrt(EULER ** 2 / 8 * density ** 2 * capacitance ** 2 / tau) / nm.ELECTRON_C
+    found = nm.enc_series_white_e(density, capacitance, FREQUENCY, cr_rc_weighting(tau))
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
+def test_series_flicker_cr_rc(tau):
+    coefficient, capacitance = 3e-13, 10e-12
+    expected = math.sqrt(EULER ** 2 / 2 * coefficient * capacitance ** 2) / nm.ELECTRON_C
+    found = nm.enc_series_flicker_e(coefficient, capacitance, FREQUENCY, cr_rc_weighting(tau))
     assert found == pytest.approx(expected, rel=0.01)
 
 
 @pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
 def test_parallel_cr_rc(tau):
-    density = (20e-15) ** 2
-    expected = math.sqrt(EULER ** 2 / 8 * density * tau) / nm.ELECTRON_C
-    found = nm.enc_parallel_e(np.full_like(FREQUENCY, density), FREQUENCY, cr_rc_weighting(tau))
+    density = 20e-15
+    expected = math.sqrt(EULER ** 2 / 8 * density ** 2 * tau) / nm.ELECTRON_C
+    found = nm.enc_parallel_e(density, FREQUENCY, cr_rc_weighting(tau))
     assert found == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
+def test_shaper_cr_rc(tau):
+    # white noise at amp through an ideal CR-RC after an ideal integrator on Cf
+    density, feedback_f = 80e-9, 0.15e-12
+    omega = 2 * math.pi * FREQUENCY
+    gain = 1j * omega * tau / (1 + 1j * omega * tau) ** 2
+    expected = math.sqrt(EULER ** 2 / 8 * density ** 2 * feedback_f ** 2 / tau) / nm.ELECTRON_C
+    found = nm.enc_shaper_e(density, FREQUENCY, gain, 1 / (EULER * feedback_f))
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_terms_scale_with_their_parameters():
+    weighting = cr_rc_weighting(2e-6)
+    white = nm.enc_series_white_e(3e-9, 10e-12, FREQUENCY, weighting)
+    assert nm.enc_series_white_e(6e-9, 10e-12, FREQUENCY, weighting) == pytest.approx(2 * white, rel=1e-9)
+    assert nm.enc_series_white_e(3e-9, 20e-12, FREQUENCY, weighting) == pytest.approx(2 * white, rel=1e-9)
+    flicker = nm.enc_series_flicker_e(1e-13, 10e-12, FREQUENCY, weighting)
+    assert nm.enc_series_flicker_e(4e-13, 10e-12, FREQUENCY, weighting) == pytest.approx(2 * flicker, rel=1e-9)
+    parallel = nm.enc_parallel_e(5e-15, FREQUENCY, weighting)
+    assert nm.enc_parallel_e(10e-15, FREQUENCY, weighting) == pytest.approx(2 * parallel, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9, float("nan")])
+def test_parameter_not_positive_fails(value):
+    with pytest.raises(nm.ModelError):
+        nm.enc_series_white_e(value, 10e-12, FREQUENCY, cr_rc_weighting(2e-6))
+    with pytest.raises(nm.ModelError):
+        nm.enc_parallel_e(value, FREQUENCY, cr_rc_weighting(2e-6))
 
 
 def test_weighting_from_blocks():
@@ -49,11 +89,51 @@ def test_weighting_from_blocks():
     assert weighting == pytest.approx(cr_rc_weighting(tau), rel=1e-3)
 
 
-def test_output_term():
-    # a flat 1 uV/sqrt(Hz) over 1 MHz is 1 mV rms, at 1 mV per 1000 electrons
+def test_shaper_term_with_a_flat_gain():
+    # 1 uV/sqrt(Hz) through a gain of 1 over 1 MHz is 1 mV rms, at 1 mV per 1000 electrons
     frequency = np.linspace(1, 1e6 + 1, 1001)
-    found = nm.enc_output_e(np.full_like(frequency, 1e-12), frequency, 1e-3 / (1000 * nm.ELECTRON_C))
+    found = nm.enc_shaper_e(1e-6, frequency, np.ones_like(frequency), 1e-3 / (1000 * nm.ELECTRON_C))
     assert found == pytest.approx(1000, rel=1e-6)
+
+
+# scalar parameters and their estimates
+
+def test_parameters_from_spectra():
+    frequency = np.logspace(2, 8, 241)
+    white = np.where(frequency < 1e4, 1e-16, (2.7e-9) ** 2)
+    assert nm.white_density(white, frequency, (1e5, 1e6)) == pytest.approx(2.7e-9, rel=1e-9)
+    assert nm.flicker_coefficient(3e-13 / frequency, frequency, (2e4, 3e5)) == pytest.approx(3e-13, rel=1e-9)
+    gain = 5 / (1 + (frequency / 1e5) ** 2)
+    assert nm.referred_density(75e-9 * gain, gain, frequency, (3e4, 3e5)) == pytest.approx(75e-9, rel=1e-9)
+
+
+def test_parameter_outside_its_band_fails():
+    frequency = np.logspace(2, 4, 21)
+    with pytest.raises(nm.ModelError):
+        nm.white_density(np.ones_like(frequency), frequency, (1e5, 1e6))
+    with pytest.raises(nm.ModelError):
+        nm.white_density(-np.ones_like(frequency), frequency, (1e2, 1e4))
+
+
+def test_series_estimate():
+    # 4 k T (2/3) / 1 mS at 300 K is (3.325 nV)^2 per Hz
+    assert nm.series_estimate(1e-3, 26.85) == pytest.approx(3.325e-9, rel=1e-3)
+    assert nm.series_estimate(4e-3, 26.85) == pytest.approx(3.325e-9 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("vds", [0.03, -0.03])
+def test_parallel_estimate(vds):
+    # 30 mV at 27 C: I_F + I_R = I_leak coth(0.5802) = 1.9142 I_leak
+    leakage = 0.05e-9
+    expected = math.sqrt(2 * nm.ELECTRON_C * leakage * (1.9142 + 1))
+    assert nm.parallel_estimate(leakage, vds, 27) == pytest.approx(expected, rel=1e-3)
+    # far into weak-inversion saturation Rf adds only its own 2 q I_leak
+    assert nm.parallel_estimate(leakage, 0.5, 27) == pytest.approx(math.sqrt(4 * nm.ELECTRON_C * leakage), rel=1e-6)
+
+
+def test_parallel_estimate_without_voltage_fails():
+    with pytest.raises(nm.ModelError):
+        nm.parallel_estimate(0.05e-9, 0.0, 27)
 
 
 def test_feedback_network():
@@ -121,9 +201,12 @@ def test_line_outside_spectrum_fails():
         nm.line_fwhm(energies, nm.line_spectrum(nm.AM241_EV, 150, energies))
 
 
-def test_negative_power_fails():
+def test_quadrature():
+    assert nm.quadrature(30, 40) == pytest.approx(50)
     with pytest.raises(nm.ModelError):
         nm.quadrature(10, -20)
+    with pytest.raises(nm.ModelError):
+        nm.quadrature(10, float("nan"))
 
 
 # ngspice output
@@ -147,6 +230,31 @@ def test_bad_noise_output_fails(name):
 def test_bad_transfer_fails(name):
     with pytest.raises(MeasureError):
         bench.complex_transfer(os.path.join(CASES, name), "h_real", "h_imag")
+
+
+def test_input_device_and_wiring_from_the_netlist(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    cell = bench.preamp_cell(os.path.join(CASES, "model_cells.spice"))
+    assert bench.input_devices(cell) == ["x2", "x3", "x5"]
+    assert bench.wiring_capacitance(cell) == pytest.approx(47e-15 + 62e-15 + 12e-15, rel=1e-9)
+    deck = bench.preamp_deck("12p", bench.input_devices(cell))
+    assert "let input_gm = input_gm + @m.xpre.x5.msky130_fd_pr__pfet_01v8_lvt[gm]" in deck
+    assert "alterparam cd=12p" in deck and "alterparam cd=1p" in deck
+
+
+def test_netlist_without_the_preamp_or_its_input_fails(tmp_path):
+    with pytest.raises(nm.ModelError, match="no subcircuit preamp"):
+        bench.preamp_cell(os.path.join(CASES, "headroom_cells.spice"))
+    (tmp_path / "cells.spice").write_text(".subckt preamp in amp vdd vss\nX1 amp in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends preamp\n")
+    with pytest.raises(nm.ModelError, match="no input device"):
+        bench.input_devices(bench.preamp_cell(str(tmp_path / "cells.spice")))
+    (tmp_path / "open.spice").write_text(".subckt preamp in amp vdd vss\nX1 amp in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    with pytest.raises(nm.ModelError, match="no .ends"):
+        bench.preamp_cell(str(tmp_path / "open.spice"))
+    (tmp_path / "garbled.spice").write_text(".subckt preamp in amp vdd vss\nC1 in vss 3x.f\n.ends preamp\n")
+    with pytest.raises(nm.ModelError):
+        bench.wiring_capacitance(bench.preamp_cell(str(tmp_path / "garbled.spice")))
 
 
 def test_failed_simulation_fails(tmp_path):
