@@ -1,11 +1,16 @@
 # mastrel: make typical | noise CD=1p | calib | logic | draw | layout | test | signoff
-#          logic-bench | flow | spectrum LINE=co57 | sweep | linearity | datasheet | pictures
+#          logic-bench | flow | spectrum [LINE=co57] | sweep | linearity | datasheet | pictures
 SIGNOFF_CONFIG := signoff/mastrel.toml
 CELL_CONFIGS := $(filter-out $(SIGNOFF_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CD ?= 7p
-LINE ?= co57
+LINE ?= am241,co57
 SWEEP_CD ?= 1p,2p,3p,4p,5p,6p,7p
+# the model's agreement row beyond the detector's range, swept beside it
+AGREEMENT_CD := 12p
+SWEEP_ILEAK := 0.05n,0.1n,0.2n,0.3n,0.4n,0.5n
 MODEL_CORNERS := tt ss_cold ff_hot
+# each corner with its own temperature, so that signoff adds no run at another one
+MODEL_CORNER_TEMPS := tt:27 ss_cold:-40 ff_hot:85
 RUN ?= build/signoff/mastrel
 COSIM := build/cosim/calib_cosim.so
 LOGIC := logic/calib.sv logic/calib_cosim.sv
@@ -55,7 +60,7 @@ check-sweep-cd:
 	@python3 tools/check_setting.py capacitances $(call quote,SWEEP_CD=$(SWEEP_CD))
 
 check-line:
-	@python3 tools/check_setting.py line $(call quote,LINE=$(LINE))
+	@python3 tools/check_setting.py lines $(call quote,LINE=$(LINE))
 
 check-klayout:
 	@$(PYTHON_EXE) -c 'import klayout.db, klayout.lay' \
@@ -95,16 +100,25 @@ box: logic draw venv
 	signoff run signoff/box/box.toml
 
 # noise model records, outside CI
-# the model bench at typical, then the line and its FWHM from the model's ENC
+# the model bench at typical and 0 C, then both lines and their FWHM from the model's ENC
 spectrum: check-line draw venv
-	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --out build/signoff/model.spectrum
-	$(PYTHON) model/records.py spectrum build/signoff/model.spectrum --line $(LINE) --out build/model/spectrum_$(LINE).png
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=7p --at ileak=0.05n --at temp=0 --out build/signoff/model.spectrum
+	$(PYTHON) model/records.py spectrum build/signoff/model.spectrum --line $(call quote,$(LINE)) --out build/model
 
-# ENC from 1 to 7 pF at typical, transistors and model side by side
+# ENC against detector capacitance at each corner, and against leakage at typical, transistors and model side by side
 sweep: check-sweep-cd draw venv
-	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD) --at ileak=0.05n --at temp=27 -j 2 --out build/signoff/model.sweep
-	$(PYTHON) model/records.py sweep build/signoff/model.sweep --out model/records/sweep.csv \
-		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD) --at ileak=0.05n --at temp=27, then model/records.py sweep)"
+	for entry in $(MODEL_CORNER_TEMPS); do \
+		corner=$${entry%%:*}; temp=$${entry#*:}; \
+		at="--at cd=$(SWEEP_CD),$(AGREEMENT_CD) --at ileak=0.05n --at temp=$$temp"; \
+		signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 $$at -j 2 --out build/signoff/model.sweep.$$corner || exit 1; \
+		$(PYTHON) model/records.py sweep build/signoff/model.sweep.$$corner --out model/records/sweep_$$corner.csv \
+			--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 $$at, then model/records.py sweep)" || exit 1; \
+	done
+	$(PYTHON) model/records.py sweep build/signoff/model.sweep.tt --largest-pf 7 --out model/records/sweep.csv \
+		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD),$(AGREEMENT_CD) --at ileak=0.05n --at temp=27, then model/records.py sweep --largest-pf 7)"
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=7p --at ileak=$(SWEEP_ILEAK) --at temp=27 -j 2 --out build/signoff/model.leakage.tt
+	$(PYTHON) model/records.py leakage build/signoff/model.leakage.tt --out model/records/leakage_tt.csv \
+		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=7p --at ileak=$(SWEEP_ILEAK) --at temp=27, then model/records.py leakage)"
 
 # slow gain from 10 to 150 keV on the transistors at each corner
 linearity: draw venv

@@ -80,6 +80,18 @@ def test_line_refused(value):
     assert "am241, co57" in result.stderr
 
 
+@pytest.mark.parametrize("value", ["am241", "co57", "am241,co57"])
+def test_line_list_known(value):
+    assert check("lines", "LINE", value).returncode == 0
+
+
+@pytest.mark.parametrize("value", ["", "nokit", "am241,", "am241,nokit", "am241, co57"])
+def test_line_list_refused(value):
+    result = check("lines", "LINE", value)
+    assert result.returncode != 0
+    assert "LINE" in result.stderr
+
+
 # order of the make targets
 
 @pytest.mark.parametrize("goal, setting", [

@@ -55,7 +55,15 @@ def check_line(name, value):
         raise SettingError(f"{name}={value!r} is not a line of the noise model; use one of {', '.join(lines)}")
 
 
-CHECKS = {"capacitance": check_capacitance, "capacitances": check_capacitances, "line": check_line}
+def check_lines(name, value):
+    if not value:
+        raise SettingError(f"{name} is empty; use one or more of {', '.join(known_lines())} with commas between them")
+    for item in value.split(","):
+        check_line(name, item)
+
+
+CHECKS = {"capacitance": check_capacitance, "capacitances": check_capacitances, "line": check_line,
+          "lines": check_lines}
 
 
 def main(argv=None):
