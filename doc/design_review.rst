@@ -287,7 +287,7 @@ Review of the signed-off channel
 
 The signed-off channel was then read with its operating points saved (loop gain from the Tian
 probe, V_DS against V_DSAT for every device, the baseline bench's tail, the layout's extraction,
-the README's commands in a fresh clone). E1 to E10 are those findings. E4 and E8 to E10 are not
+the README's commands in a fresh clone). E1 to E10 are those findings. E4 and E10 are not
 covered by this landing.
 
 .. list-table::
@@ -350,15 +350,26 @@ covered by this landing.
        checked before any run; ``make layout`` runs the cells' configurations.
      - ``tests/test_make.py``; the two commands run in a fresh clone with an empty HOME.
    * - E8
-     - The model agrees with the transistors by construction.
+     - The model re-integrated the transistors' own spectrum, so it agreed within 0.63% with no
+       series and parallel split at all, 0.38% with C_in doubled, and 6.5, 6.8 and 4.3% with the
+       1/f, parallel or shaper term doubled.
      - blocking (model)
-     - Not covered yet.
-     - None yet.
+     - A parametric model: e_n, K_f, i_n, C_in, Rf, Cf and the shaper's e_s as scalars from block
+       runs at the corner, each printed beside an operating-point estimate, and one closed integral
+       a term against the weighting function.
+     - Row ``model_agreement_12p`` (at most 15% at 12 pF, outside the 1, 4 and 7 pF parameter
+       runs, every corner): 2.6, 3.0 and 1.6%. Fault ``model_series_white_doubled`` fails
+       ``model_agreement`` (53.8, 38.4 and 66.7% at 7 pF). Closed-form tests of each term in
+       ``tests/test_model.py``.
    * - E9
-     - The binding ENC figure has no known-answer test.
+     - Dividing the noise bench's ENC by twice the charge halved ``noise.enc_e`` and every test
+       passed. The model bench measured its own transistor ENC, so nothing cross-checked it.
      - false pass
-     - Not covered yet.
-     - None yet.
+     - The model bench's transistor ENC comes from the noise bench's own function on the same
+       analyses.
+     - Known-answer tests in ``tests/test_measure.py``: an exact CR-RC pulse and a flat spectrum
+       through the noise bench's files, within 0.5% of the closed form, with the charge, the gain
+       and the density each doubled; the factor-2 change fails four of them.
    * - E10
      - The datasheet lacks pins, conditions and an example top level.
      - datasheet

@@ -192,7 +192,7 @@ def main():
     detector = os.environ["SIGNOFF_CD"]
     detector_f = farads(detector)
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    leakage_a = farads(os.environ["SIGNOFF_ILEAK"])
+    leakage_a = spice_number(os.environ["SIGNOFF_ILEAK"])
     cell = preamp_cell(os.environ["SIGNOFF_NETLIST"])
 
     # preamplifier block

@@ -178,7 +178,7 @@ def sweep(folder, record, command, largest_pf=None):
 
 def leakage(folder, record, command):
     runs = model_runs(folder)
-    rows = sorted(((bench.farads(run["where"]["ileak"]) * 1e9, run["figures"]) for run in runs), key=lambda row: row[0])
+    rows = sorted(((bench.spice_number(run["where"]["ileak"]) * 1e9, run["figures"]) for run in runs), key=lambda row: row[0])
     if len(rows) < 2 or len({row[0] for row in rows}) != len(rows):
         raise nm.ModelError("the leakage sweep needs at least two leakages, each once")
     write_record(record, command, run_header(runs, "cd"), "ileak_na", rows)

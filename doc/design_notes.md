@@ -249,13 +249,87 @@ The miss is listed in `signoff/pending` with its figures.
 ## Noise model against the transistors
 
 A first plan built the parallel noise from 4kT/Rf and 2 q I_leak and missed the transistors by
-40% (design review, R7). The model now takes every device's spectrum from .noise of the
-preamplifier block at 1, 4 and 7 pF, splits it into series and parallel parts at each frequency,
-and integrates them against the weighting function of the follower and slow shaper. At tt the
-series 1/f term alone is 72 e-, which a white model cannot see. The `model` bench (extracted
-core, schematic shaper, `signoff sim` at each corner) gave 167.9, 140.2 and 203.6 e- against the
-transistors' 166.8, 141.5 and 196.7 e- at tt, ss_cold and ff_hot, so 0.6, 0.9 and 3.5%. The split
-uses 7 pF itself, so the sweep (`make sweep`) checks 2, 3, 5 and 6 pF as well, within 0.7%.
+40% (design review, R7). The next model took every device's noise at `amp` from .noise, referred
+it to the input through the real transimpedance and integrated it against the ideal one, so it
+re-integrated the transistors' own spectrum whatever its split into terms. It agreed within 0.6%
+at tt, but so did a model with no split at all, or with C_in doubled, or with the 1/f, parallel
+or shaper term doubled (design review, E8). Its term table was checked by nothing.
+
+The model now sees only scalars. From the preamplifier block's .noise at 1, 4 and 7 pF we read
+the series white density e_n, the series 1/f coefficient K_f (e_f^2 = K_f / f), the parallel white
+density i_n and the input capacitance C_in, each as a median over the band where its term weighs
+most. Rf and Cf come from the block's AC transfer, and the shaping H(f) and the noise e_s of the
+follower and slow shaper (referred to `amp`) from a run of the shaper block alone. Each term is
+then a closed integral of one scalar against the weighting function. `model/README.md` gives the
+bands and the formulas.
+
+Each parameter is printed beside an estimate from the operating point of the same run. For e_n
+we take sqrt(4kT gamma / gm) with gamma = 2/3 and gm summed over the input device's 40 fingers,
+which extraction renumbers, so they are found by their nets. The estimate is the input device
+alone, so the folding sinks and the bias lines make the difference (about 1.5 times in power at
+tt). For i_n we take 2q(I_F + I_R) + 2q I_leak, with I_F - I_R = I_leak and I_F / I_R = exp(V_DS /
+U_T) at Rf's own V_DS. If the rest of i_n is the leakage's 2q I_leak, the kit makes Rf's noise
+about 1.3 times 2q(I_F + I_R) at tt, in the direction that R12 of the design review found. For C_in we add the input device's Cgg, the measured Cf and the extracted capacitance
+from `in` to every net but `fb`. That sum is 0.1 pF short. It leaves out the junctions and gates
+of Rf and of the reset switches on `in`, and any overlap capacitance that Cgg does not report.
+
+`model` bench (preamp, pbias and rfbias extracted, shaper_slow schematic, 0.05 nA), runs
+`build/signoff/model.<corner>` of `signoff sim signoff/mastrel.toml model --corner <corner>
+--samples 0`:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| e_n (nV/sqrt(Hz)) | 2.74 | 2.10 | 3.31 |
+| estimate from the input device's gm (nV/sqrt(Hz)) | 2.23 | 1.78 | 2.59 |
+| input device gm (mS) at 156 uA | 2.21 | 2.70 | 1.97 |
+| K_f (1e-13 V^2) | 3.18 | 2.59 | 3.64 |
+| i_n (fA/sqrt(Hz)) | 7.41 | 7.16 | 7.57 |
+| estimate 2q(I_F + I_R) + 2q I_leak (fA/sqrt(Hz)) | 6.84 | 6.72 | 6.92 |
+| Rf's V_DS (mV) | 30.0 | 24.8 | 34.1 |
+| C_in (pF) | 2.55 | 2.37 | 2.69 |
+| estimate Cgg + Cf + wiring (pF) | 2.44 | 2.27 | 2.58 |
+| Rf (Mohm) | 434 | 346 | 511 |
+| Cf (fF) | 159.3 | 179.9 | 141.3 |
+| e_s (nV/sqrt(Hz)) | 74.6 | 65.6 | 82.7 |
+| series white at 7 pF (e-) | 108.1 | 75.5 | 145.0 |
+| series 1/f at 7 pF (e-) | 65.6 | 58.3 | 70.9 |
+| parallel (e-) | 64.1 | 67.5 | 59.4 |
+| shaper (e-) | 49.1 | 45.4 | 52.9 |
+| model at 7 pF (e-) | 150.0 | 125.4 | 179.9 |
+| transistors at 7 pF (e-) | 156.0 | 130.9 | 185.4 |
+| error at 7 pF | 3.8% | 4.2% | 2.9% |
+| model at 12 pF (e-) | 208.9 | 167.4 | 257.4 |
+| transistors at 12 pF (e-) | 214.5 | 172.6 | 261.6 |
+| error at 12 pF | 2.6% | 3.0% | 1.6% |
+
+The 12 pF point lies outside the three runs that the parameters come from, so the row
+`model_agreement_12p` (at most 15% at every corner) checks the model where it has to extrapolate.
+The model reads 3 to 4% low everywhere. At tt, 3.5 e- of the 6 e- come from the shaper term, whose
+e_s is read near the shaper's peak. With the shaper's whole spectrum integrated instead, as the old
+model did, that term was 58.9 e- (run `build/signoff/model.base.tt` before this change), and the
+model would read 1.6% low. The rest is not split further. The model leaves out two parts that
+would raise it: the series density that is not 1/f below 30 kHz, which rises to 5.5 nV/sqrt(Hz) at
+10 kHz, and the parallel 1/f noise of about 1 fA/sqrt(Hz).
+
+The transistors' ENC of the model bench comes from the noise bench's own function on the same
+analyses, while the model uses none of it. A slip in that function therefore fails
+`model_agreement` too. With the gain per electron halved in `benches/measure.py` (a factor of 2 in
+the charge, as in E9 of the design review), the model bench on a patched copy gave 51.9% at tt. At
+tt the model bench's transistors give 156.0 e- and the `noise` bench on the whole channel gives
+155.7 e- (run `build/signoff/noise.tt`), 0.2% apart.
+
+The planted fault `model_series_white_doubled` (the weighting integral takes 4 pi f for the
+angular frequency, which doubles the series white term alone) moved `enc_error_pct` at 7 pF from
+3.8 to 53.8% at tt, from 4.2 to 38.4% at ss_cold and from 2.9 to 66.7% at ff_hot (model bench on a
+patched copy of the tree, one corner at a time). The series white term is the largest at every
+corner, which is why it was chosen. From the same tt run's terms, doubling one of the smaller
+terms instead would give 20.6% for the 1/f term, 19.6% for the parallel term and 10.5% for the
+shaper term. The last would not be caught. With C_in doubled the error would be 15.0%. These
+four figures are arithmetic on the printed terms, not runs.
+
+The existing fault `pbias_reference_on_vss` starves the input device to 34 uA. The model on the
+patched copy gives 242.3 e- at tt, 202.4 e- at ss_cold and 287.9 e- at ff_hot against the
+transistors' 245.4, 204.7 and 290.1 e-, so `model_enc` fails at ff_hot.
 
 ## Slow gain against energy
 
