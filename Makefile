@@ -106,18 +106,21 @@ spectrum: check-line draw venv
 	$(PYTHON) model/records.py spectrum build/signoff/model.spectrum --line $(call quote,$(LINE)) --out build/model
 
 # ENC against detector capacitance at each corner, and against leakage at typical, transistors and model side by side
+# signoff exits non-zero when model_enc is missed at a point outside its own (12 pF at ff_hot), so its
+# status is not used here; the records fail instead when any swept point has no run.
 sweep: check-sweep-cd draw venv
 	for entry in $(MODEL_CORNER_TEMPS); do \
 		corner=$${entry%%:*}; temp=$${entry#*:}; \
 		at="--at cd=$(SWEEP_CD),$(AGREEMENT_CD) --at ileak=0.05n --at temp=$$temp"; \
-		signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 $$at -j 2 --out build/signoff/model.sweep.$$corner || exit 1; \
-		$(PYTHON) model/records.py sweep build/signoff/model.sweep.$$corner --out model/records/sweep_$$corner.csv \
+		signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 $$at -j 2 --out build/signoff/model.sweep.$$corner; \
+		$(PYTHON) model/records.py sweep build/signoff/model.sweep.$$corner --expect $(SWEEP_CD),$(AGREEMENT_CD) \
+			--out model/records/sweep_$$corner.csv \
 			--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 $$at, then model/records.py sweep)" || exit 1; \
 	done
 	$(PYTHON) model/records.py sweep build/signoff/model.sweep.tt --largest-pf 7 --out model/records/sweep.csv \
 		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD),$(AGREEMENT_CD) --at ileak=0.05n --at temp=27, then model/records.py sweep --largest-pf 7)"
-	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=7p --at ileak=$(SWEEP_ILEAK) --at temp=27 -j 2 --out build/signoff/model.leakage.tt
-	$(PYTHON) model/records.py leakage build/signoff/model.leakage.tt --out model/records/leakage_tt.csv \
+	-signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=7p --at ileak=$(SWEEP_ILEAK) --at temp=27 -j 2 --out build/signoff/model.leakage.tt
+	$(PYTHON) model/records.py leakage build/signoff/model.leakage.tt --expect $(SWEEP_ILEAK) --out model/records/leakage_tt.csv \
 		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=7p --at ileak=$(SWEEP_ILEAK) --at temp=27, then model/records.py leakage)"
 
 # slow gain from 10 to 150 keV on the transistors at each corner

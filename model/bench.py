@@ -244,6 +244,7 @@ def main():
     transistor = measure.noise(folder, float(os.environ["SIGNOFF_VDD"]))
 
     rf_vds = level["v(in)"] - level["v(amp)"]
+    rf_forward, rf_reverse = nm.rf_currents(leakage_a, rf_vds, temp_c)
     input_capacitance_estimate = level["input_cgg"] + capacitance + wiring_capacitance(cell)
     figures = {
         "enc_model_e": model,
@@ -266,6 +267,8 @@ def main():
         "input_id_ua": abs(level["input_id"]) * 1e6,
         "input_cgg_pf": level["input_cgg"] * 1e12,
         "rf_vds_mv": abs(rf_vds) * 1e3,
+        "rf_forward_pa": rf_forward * 1e12,
+        "rf_reverse_pa": rf_reverse * 1e12,
         "model_peak_us": peaking * 1e6,
         "transistor_peak_us": transistor["slow_peak_us"],
         "model_gain_mv_fc": volts_per_coulomb * 1e-12,

@@ -1,4 +1,4 @@
-"""Noise model of the mastrel channel: ENC from block spectra, weighting function and Fano spread."""
+"""Noise model of the mastrel channel: ENC from scalars read from block runs, the weighting function and Fano spread."""
 
 import math
 
@@ -204,16 +204,20 @@ def series_estimate(gm_s, temp_c):
     return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * CHANNEL_GAMMA / positive("gm", gm_s))
 
 
-def parallel_estimate(leakage_a, vds_v, temp_c):
-    """i_n^2 = 2 q (I_F + I_R) + 2 q I_leak, with I_F - I_R = I_leak and I_F / I_R = exp(V_DS / U_T)
-
-    The two conditions give I_F + I_R = I_leak coth(V_DS / 2 U_T).
-    """
+def rf_currents(leakage_a, vds_v, temp_c):
+    """I_F and I_R of Rf from I_F - I_R = I_leak and I_F / I_R = exp(V_DS / U_T)"""
     positive("the leakage", leakage_a)
-    ratio = abs(vds_v) / (2 * thermal_voltage(temp_c))
+    ratio = abs(vds_v) / thermal_voltage(temp_c)
     if ratio == 0:
         raise ModelError("Rf has no voltage across it")
-    return math.sqrt(2 * ELECTRON_C * leakage_a * (1 / math.tanh(ratio) + 1))
+    reverse = leakage_a / math.expm1(ratio)
+    return leakage_a + reverse, reverse
+
+
+def parallel_estimate(leakage_a, vds_v, temp_c):
+    """i_n^2 = 2 q (I_F + I_R) + 2 q I_leak"""
+    forward, reverse = rf_currents(leakage_a, vds_v, temp_c)
+    return math.sqrt(2 * ELECTRON_C * (forward + reverse + leakage_a))
 
 
 # pulses and lines

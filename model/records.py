@@ -85,10 +85,15 @@ def netlist_words(run):
     return " and ".join(parts)
 
 
+def quantity(value, unit):
+    """A SPICE value in words: 0.05n as 0.05 nA, 7p as 7 pF."""
+    return re.sub(r"^([-+0-9.e]+)([a-z]?)$", r"\1 \2", value) + unit
+
+
 def run_header(runs, fixed):
     """Second header line: the corner, supply, temperature, the fixed setting and the netlist."""
     where = {name: common(runs, name) for name in ("corner", "vdd", "temp", fixed)}
-    setting = f"{where[fixed]}F" if fixed == "cd" else f"{where[fixed]}A"
+    setting = quantity(where[fixed], "F" if fixed == "cd" else "A")
     return (f"# {where['corner']}, {float(where['vdd']):g} V, {float(where['temp']):g} C, {setting}; "
             f"transistors: .noise and a deposit on {netlist_words(runs[0])}, measured as the noise bench does; "
             f"model: the parametric model from block runs at 1, 4 and 7 pF in the same run\n")
@@ -117,7 +122,8 @@ def spectrum(folder, lines, picture_folder, events):
     for line in lines:
         energy_ev = nm.LINES_EV[line]
         expected = nm.fwhm_kev(enc, energy_ev)
-        print(f"{line} {energy_ev / 1e3:g} keV at {where['corner']}, {temp}, {where['cd']}F, {where['ileak']}A: "
+        print(f"{line} {energy_ev / 1e3:g} keV at {where['corner']}, {temp}, {quantity(where['cd'], 'F')}, "
+              f"{quantity(where['ileak'], 'A')}: "
               f"ENC {enc:.1f} e- (model), FWHM {expected:.3f} keV, of which Fano alone {nm.fwhm_kev(0, energy_ev):.3f} keV")
 
         # a seeded draw of events, histogrammed and measured like a recorded spectrum
@@ -159,7 +165,18 @@ def write_record(record, command, header, name, rows):
                          f"{figures['enc_error_pct']:.2f}\n")
 
 
-def sweep(folder, record, command, largest_pf=None):
+def expect_points(runs, name, expected):
+    """Every point that the sweep asked for has its run, because a failed run writes no record."""
+    if expected is None:
+        return
+    found = {run["where"][name] for run in runs}
+    missing = [point for point in expected if point not in found]
+    if missing:
+        raise nm.ModelError(f"no model run at {name} = {', '.join(missing)}")
+
+
+def sweep(folder, record, command, largest_pf=None, expected=None):
+    expect_points(model_runs(folder), "cd", expected)
     runs = [run for run in model_runs(folder)
             if largest_pf is None or bench.farads(run["where"]["cd"]) * 1e12 <= largest_pf + 1e-9]
     rows = sorted(((bench.farads(run["where"]["cd"]) * 1e12, run["figures"]) for run in runs), key=lambda row: row[0])
@@ -176,8 +193,9 @@ def sweep(folder, record, command, largest_pf=None):
           f"{np.polyfit(capacitance, model, 1)[0]:.1f} e-/pF from the model; written to {record}")
 
 
-def leakage(folder, record, command):
+def leakage(folder, record, command, expected=None):
     runs = model_runs(folder)
+    expect_points(runs, "ileak", expected)
     rows = sorted(((bench.spice_number(run["where"]["ileak"]) * 1e9, run["figures"]) for run in runs), key=lambda row: row[0])
     if len(rows) < 2 or len({row[0] for row in rows}) != len(rows):
         raise nm.ModelError("the leakage sweep needs at least two leakages, each once")
@@ -237,6 +255,7 @@ def main():
     parser.add_argument("--line", default=",".join(sorted(nm.LINES_EV)), help="lines with commas between them")
     parser.add_argument("--out", help="record to write, or the folder of the spectra")
     parser.add_argument("--largest-pf", type=float, help="leave out capacitances above this from the sweep")
+    parser.add_argument("--expect", help="the swept values, with commas between them, each of which must have a run")
     parser.add_argument("--events", type=int, default=200_000)
     parser.add_argument("--command", default=None, help="command named in the record's header")
     arguments = parser.parse_args()
@@ -251,9 +270,10 @@ def main():
         elif not arguments.out:
             raise nm.ModelError(f"{arguments.record} needs --out")
         elif arguments.record == "sweep":
-            sweep(arguments.folder, arguments.out, command, arguments.largest_pf)
+            expected = arguments.expect.split(",") if arguments.expect else None
+            sweep(arguments.folder, arguments.out, command, arguments.largest_pf, expected)
         elif arguments.record == "leakage":
-            leakage(arguments.folder, arguments.out, command)
+            leakage(arguments.folder, arguments.out, command, arguments.expect.split(",") if arguments.expect else None)
         else:
             linearity(arguments.folder, arguments.out, command)
     except (nm.ModelError, MeasureError, OSError, KeyError) as error:

@@ -8,8 +8,8 @@ The model gives the channel's ENC on the slow output from a handful of scalars, 
 |---|---|---|---|---|
 | e_n | series white density at the input (V/sqrt(Hz)) | preamplifier .noise at 1, 4 and 7 pF, median from 100 kHz to 1 MHz | `en_nv` | sqrt(4kT gamma / gm) of the input device, gamma = 2/3 (`en_estimate_nv`) |
 | K_f | series 1/f coefficient, e_f^2 = K_f / f (V^2) | same runs, median of f e_f^2 from 20 to 300 kHz | `kf_v2` | none |
-| i_n | parallel white density (A/sqrt(Hz)) | same runs, median from 1 to 30 kHz | `in_fa` | 2q(I_F + I_R) + 2q I_leak at Rf's V_DS (`in_estimate_fa`) |
-| C_in | input capacitance beside the detector | same runs, from 100 kHz to 1 MHz | `cin_pf` | Cgg of the input device + Cf + extracted wiring of `in` (`cin_estimate_pf`) |
+| i_n | parallel white density (A/sqrt(Hz)) | same runs, median from 1 to 30 kHz | `in_fa` | 2q(I_F + I_R) + 2q I_leak at Rf's V_DS (`in_estimate_fa`, with `rf_forward_pa`, `rf_reverse_pa` and `rf_vds_mv`) |
+| C_in | input capacitance beside the detector | same runs, from 100 kHz to 1 MHz | `cin_pf` | Cgg of the input device (Cgs + Cgd + Cgb, its well being on vdd) + Cf + extracted wiring of `in` (`cin_estimate_pf`) |
 | Rf, Cf | feedback network | preamplifier AC transfer, Rf from 100 to 300 Hz, Cf from 30 to 300 kHz | `rf_mohm`, `cf_ff` | none |
 | H(f), h_max | gain from `amp` to `slow` and peak per coulomb | shaper block AC run and transient | `model_gain_mv_fc`, `model_peak_us` | the transistors' `transistor_gain_mv_fc`, `transistor_peak_us` |
 | e_s | noise of the follower and slow shaper, referred to `amp` (V/sqrt(Hz)) | shaper block .noise over \|H\|, median from 30 to 300 kHz | `es_nv` | none |
