@@ -269,8 +269,9 @@ which extraction renumbers, so they are found by their nets. The estimate is the
 alone, so the folding sinks and the bias lines make the difference (about 1.5 times in power at
 tt). For i_n we take 2q(I_F + I_R) + 2q I_leak, with I_F - I_R = I_leak and I_F / I_R = exp(V_DS /
 U_T) at Rf's own V_DS. If the rest of i_n is the leakage's 2q I_leak, the kit makes Rf's noise
-about 1.3 times 2q(I_F + I_R) at tt, in the direction that R12 of the design review found. For C_in we add the input device's Cgg, the measured Cf and the extracted capacitance
-from `in` to every net but `fb`. That sum is 0.1 pF short. It leaves out the junctions and gates
+about 1.3 times 2q(I_F + I_R) at tt, in the direction that R12 of the design review found. For
+C_in we add the input device's Cgg, the measured Cf and the extracted capacitance from `in` to
+every net but `fb`. That sum is 0.1 pF short. It leaves out the junctions and gates
 of Rf and of the reset switches on `in`, and any overlap capacitance that Cgg does not report.
 
 `model` bench (preamp, pbias and rfbias extracted, shaper_slow schematic, 0.05 nA), runs
@@ -286,6 +287,7 @@ of Rf and of the reset switches on `in`, and any overlap capacitance that Cgg do
 | i_n (fA/sqrt(Hz)) | 7.41 | 7.16 | 7.57 |
 | estimate 2q(I_F + I_R) + 2q I_leak (fA/sqrt(Hz)) | 6.84 | 6.72 | 6.92 |
 | Rf's V_DS (mV) | 30.0 | 24.8 | 34.1 |
+| Rf's I_F / I_R (pA) | 72.9 / 22.9 | 70.6 / 20.6 | 74.8 / 24.8 |
 | C_in (pF) | 2.55 | 2.37 | 2.69 |
 | estimate Cgg + Cf + wiring (pF) | 2.44 | 2.27 | 2.58 |
 | Rf (Mohm) | 434 | 346 | 511 |
@@ -330,6 +332,19 @@ four figures are arithmetic on the printed terms, not runs.
 The existing fault `pbias_reference_on_vss` starves the input device to 34 uA. The model on the
 patched copy gives 242.3 e- at tt, 202.4 e- at ss_cold and 287.9 e- at ff_hot against the
 transistors' 245.4, 204.7 and 290.1 e-, so `model_enc` fails at ff_hot.
+
+`make sweep` writes the ENC against detector capacitance at each corner and against leakage at tt
+(records in `model/records/`, runs `build/signoff/model.sweep.<corner>` and
+`build/signoff/model.leakage.tt`). The error falls with capacitance, from 6.6% at 1 pF to 2.6% at
+12 pF at tt, 6.6 to 3.0% at ss_cold and 6.2 to 1.6% at ff_hot. It is largest at 1 pF, where the
+shaper term, which reads low, weighs most. At 7 pF and tt it falls from 3.8% at 0.05 nA to 0.7% at 0.5 nA.
+Note that at 12 pF the ENC at ff_hot is 257 e-, above the 250 e- that the specification sets at
+7 pF, so a run of the bench with `--at cd=12p` at ff_hot reports `model_enc` as missed.
+
+`make spectrum` runs the bench at tt and 0 C and draws both lines, each figure named with its
+temperature (`build/model/spectrum_am241_0c.png` and `spectrum_co57_0c.png`). With 141.0 e- the
+lines are 1.258 keV wide at 59.54 keV and 1.314 keV at 122.06 keV (model, run
+`build/signoff/model.spectrum`).
 
 ## Slow gain against energy
 

@@ -39,7 +39,7 @@ The model leaves out the preamplifier's finite loop gain in Z, the follower's lo
 
 ## Results
 
-The model bench runs at 7 pF (row `model_agreement` of the specification and row `model_enc`), at 12 pF (row `model_agreement_12p`, outside the capacitances that the parameters come from) and at 7 pF and 0 C at tt (row `fwhm_am241`). A run takes about 11 s. The figures by corner, with each parameter beside its estimate, are in the design notes (Noise model against the transistors).
+The model bench runs at 7 pF (row `model_agreement` of the specification and row `model_enc`), at 12 pF (row `model_agreement_12p`, outside the capacitances that the parameters come from) and at 7 pF and 0 C at tt (row `fwhm_am241`). A run takes 9 to 13 s of wall time for its two ngspice decks. The figures by corner, with each parameter beside its estimate, are in the design notes (Noise model against the transistors).
 
 ## Records
 
