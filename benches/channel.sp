@@ -1,9 +1,8 @@
 mastrel channel: calibration, then one 59.54 keV deposit
 .param cd=7p ileak=0.05n tdep=50u noise_sigma=0 noise_step=100u
-.include ../circuits/channel.spice
+.include ../circuits/mastrel_top.spice
 .include detector.inc
 .include bias.inc
-.include logic.inc
 
 vdd vdd 0 {vdd}
 
@@ -26,10 +25,8 @@ vvth vth_src 0 {0.65 + 0.030}
 rvth vth_src vth 1k
 cvth vth 0 1p
 
-xch in slow fast vth vref ibias_pre ibias_rf irep ibias_slow ibias_fast ibias_disc
-+ clk rst_n por_n start hit done
-+ l_clk l_rst_n l_start l_disc l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_cal l_done l_mute
-+ vdd 0 channel
+xtop in slow fast vth vref ibias_pre ibias_rf irep ibias_slow ibias_fast ibias_disc
++ clk rst_n por_n start hit done vdd 0 mastrel_top
 
 * loads of the next stage
 cslow slow 0 1p
@@ -55,14 +52,14 @@ set wr_vecnames
 
 * Gain and peaking come from a quiet run, because noise moves the top of a broad pulse.
 * The hits are counted in a second run with the noise.
-save v(slow) v(fast) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd) i(vqsense)
+save v(slow) v(fast) v(hit) v(done) v(xtop.l_trim4) v(xtop.l_trim3) v(xtop.l_trim2) v(xtop.l_trim1) v(xtop.l_trim0) i(vdd) i(vqsense)
 tran 5n 70u 0 20n
-wrdata channel.dat v(slow) v(fast) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd) i(vqsense)
+wrdata channel.dat v(slow) v(fast) v(hit) v(done) v(xtop.l_trim4) v(xtop.l_trim3) v(xtop.l_trim2) v(xtop.l_trim1) v(xtop.l_trim0) i(vdd) i(vqsense)
 alterparam noise_sigma = $noise_sigma_value
 alterparam noise_step = 50n
 reset
-save v(fast) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vqsense)
+save v(fast) v(hit) v(done) v(xtop.l_trim4) v(xtop.l_trim3) v(xtop.l_trim2) v(xtop.l_trim1) v(xtop.l_trim0) i(vqsense)
 tran 5n 70u 0 20n
-wrdata channel_noisy.dat v(fast) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vqsense)
+wrdata channel_noisy.dat v(fast) v(hit) v(done) v(xtop.l_trim4) v(xtop.l_trim3) v(xtop.l_trim2) v(xtop.l_trim1) v(xtop.l_trim0) i(vqsense)
 .endc
 .end

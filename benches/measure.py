@@ -8,6 +8,9 @@ import numpy as np
 
 ELECTRON = 1.602176634e-19
 
+# instance path of mastrel_top in the benches that use it
+TOP = "xtop."
+
 # A pulse counts as present above half of the lowest slow gain of the specification (15 mV/fC).
 PRESENT_MV_PER_FC = 7.5
 
@@ -139,8 +142,9 @@ def enc(frequency, density, volts_per_electron):
     return math.sqrt(np.trapezoid(density ** 2, frequency)) / volts_per_electron
 
 
-def code(data, vdd, when):
-    bits = [value_at(column(data, "time"), column(data, f"v(l_trim{bit})"), when) > vdd / 2 for bit in range(5)]
+def code(data, vdd, when, path=""):
+    """Trim code at a time, from the logic's l_trim nets under the instance path (xtop. for mastrel_top)."""
+    bits = [value_at(column(data, "time"), column(data, f"v({path}l_trim{bit})"), when) > vdd / 2 for bit in range(5)]
     return sum(1 << bit for bit, high in enumerate(bits) if high)
 
 
@@ -160,11 +164,11 @@ def channel(folder, vdd):
     done = first_crossing(time, column(data, "v(done)"), vdd / 2, True, 0.0)
     idle_start = done + 0.5 * (start - done)
     figures["quiet_hits"] = rising_edges(time, column(data, "v(hit)"), 0.3 * vdd, 0.7 * vdd, after=idle_start)
-    figures["trim_code"] = code(data, vdd, start)
+    figures["trim_code"] = code(data, vdd, start, TOP)
     noisy = read_wrdata(os.path.join(folder, "channel_noisy.dat"))
     noisy_time = column(noisy, "time")
     figures["hits"] = rising_edges(noisy_time, column(noisy, "v(hit)"), 0.3 * vdd, 0.7 * vdd, after=idle_start)
-    figures["noisy_trim_code"] = code(noisy, vdd, start)
+    figures["noisy_trim_code"] = code(noisy, vdd, start, TOP)
     figures["power_mw"] = -vdd * mean_over(time, column(data, "i(vdd)"), idle_start, start) * 1e3
     return figures
 
@@ -188,8 +192,8 @@ def powerup(folder, vdd):
     # From 5 us after the first search, once the mute has released and the output must be low,
     # so that a step of the second search reaching hit counts, and an output stuck high counts none.
     figures["hits"] = rising_edges(time, column(data, "v(hit)"), 0.3 * vdd, 0.7 * vdd, after=first_done + 5e-6)
-    first_code = code(data, vdd, 0.5 * (first_done + logic_reset))
-    second_code = code(data, vdd, start)
+    first_code = code(data, vdd, 0.5 * (first_done + logic_reset), TOP)
+    second_code = code(data, vdd, start, TOP)
     figures["trim_code"] = first_code
     figures["second_code"] = second_code
     figures["code_change"] = abs(second_code - first_code)
@@ -211,10 +215,10 @@ def powerup(folder, vdd):
     def error(name):
         return abs(value_at(level_time, column(levels, name), first_start) - float(column(settled, name)[0]))
 
-    figures["bias_error_mv"] = 1e3 * max(error(name) for name in ("v(xch.amp)", "v(xch.nsink)", "v(xch.vbpf)", "v(xch.vcn)"))
+    figures["bias_error_mv"] = 1e3 * max(error(f"v({TOP}xch.{name})") for name in ("amp", "nsink", "vbpf", "vcn"))
     # The follower sink's gate filter does not reach its operating-point level within the run at
     # ss_cold, so it is printed, not held.
-    figures["vfsf_error_mv"] = 1e3 * error("v(xch.vfsf)")
+    figures["vfsf_error_mv"] = 1e3 * error(f"v({TOP}xch.vfsf)")
     settled_offset = float(column(settled, "v(fast)")[0] - column(settled, "v(vref)")[0])
     figures["fast_baseline_error_mv"] = abs(at_first - settled_offset) * 1e3
 

@@ -1,8 +1,7 @@
 mastrel power-up: supply ramped from zero, resets released, two calibrations, one deposit
 .param cd=7p ileak=0.05n trst=50u tstart=650u tagain={tstart+40u} tdep={tagain+50u}
-.include ../circuits/channel.spice
+.include ../circuits/mastrel_top.spice
 .include detector.inc
-.include logic.inc
 
 * supply ramp from zero in 10 us; the dc values give the settled operating point
 * The bench currents follow from half the supply, because a current source from a supply
@@ -34,10 +33,8 @@ vvth vth_src 0 dc {0.65 + 0.030} pwl(0 0 10u {0.65 + 0.030})
 rvth vth_src vth 1k
 cvth vth 0 1p
 
-xch in slow fast vth vref ibias_pre ibias_rf irep ibias_slow ibias_fast ibias_disc
-+ clk rst_n por_n start hit done
-+ l_clk l_rst_n l_start l_disc l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_cal l_done l_mute
-+ vdd 0 channel
+xtop in slow fast vth vref ibias_pre ibias_rf irep ibias_slow ibias_fast ibias_disc
++ clk rst_n por_n start hit done vdd 0 mastrel_top
 cslow slow 0 1p
 
 .tran 10n {tdep+20u} 0 50n
@@ -50,12 +47,12 @@ set wr_vecnames
 
 * the settled bias, for comparison with the levels at start
 op
-wrdata powerup_op.dat v(xch.amp) v(xch.nsink) v(xch.vbpf) v(xch.vcn) v(xch.vfsf) v(fast) v(vref)
+wrdata powerup_op.dat v(xtop.xch.amp) v(xtop.xch.nsink) v(xtop.xch.vbpf) v(xtop.xch.vcn) v(xtop.xch.vfsf) v(fast) v(vref)
 
-save v(slow) v(fast) v(vref) v(start) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd) i(vqsense) v(vdd)
-+ v(xch.amp) v(xch.vgrf) v(in) v(xch.nsink) v(xch.vfsf) v(xch.vbpf) v(xch.vcn) v(xch.out) v(irep) v(ibias_pre) v(ibias_rf)
+save v(slow) v(fast) v(vref) v(start) v(hit) v(done) v(xtop.l_trim4) v(xtop.l_trim3) v(xtop.l_trim2) v(xtop.l_trim1) v(xtop.l_trim0) i(vdd) i(vqsense) v(vdd)
++ v(xtop.xch.amp) v(xtop.xch.vgrf) v(in) v(xtop.xch.nsink) v(xtop.xch.vfsf) v(xtop.xch.vbpf) v(xtop.xch.vcn) v(xtop.xch.out) v(irep) v(ibias_pre) v(ibias_rf)
 run
-wrdata powerup.dat v(slow) v(fast) v(vref) v(start) v(hit) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd) i(vqsense)
-wrdata powerup_levels.dat v(vdd) v(xch.amp) v(xch.vgrf) v(in) v(xch.nsink) v(xch.vfsf) v(xch.vbpf) v(xch.vcn) v(xch.out) v(slow) v(fast) v(irep) v(ibias_pre) v(ibias_rf)
+wrdata powerup.dat v(slow) v(fast) v(vref) v(start) v(hit) v(done) v(xtop.l_trim4) v(xtop.l_trim3) v(xtop.l_trim2) v(xtop.l_trim1) v(xtop.l_trim0) i(vdd) i(vqsense)
+wrdata powerup_levels.dat v(vdd) v(xtop.xch.amp) v(xtop.xch.vgrf) v(in) v(xtop.xch.nsink) v(xtop.xch.vfsf) v(xtop.xch.vbpf) v(xtop.xch.vcn) v(xtop.xch.out) v(slow) v(fast) v(irep) v(ibias_pre) v(ibias_rf)
 .endc
 .end

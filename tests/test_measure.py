@@ -140,8 +140,8 @@ def channel_waveforms(slow_gain, fast_gain, hit_pulses=1):
         hit[(time > 50.1e-6 + k * 2e-6) & (time < 50.5e-6 + k * 2e-6)] = VDD
     columns["v(hit)"] = hit
     columns["v(done)"] = np.where(time > 35e-6, VDD, 0.0)
-    for bit, level in enumerate((1, 0, 1, 1, 0)):  # code 13
-        columns[f"v(l_trim{bit})"] = np.full_like(time, level * VDD)
+    for bit, level in enumerate((1, 0, 1, 1, 0)):  # code 13, inside mastrel_top
+        columns[f"v(xtop.l_trim{bit})"] = np.full_like(time, level * VDD)
     columns["i(vdd)"] = np.full_like(time, -0.2e-3)
     columns["i(vqsense)"] = current_pulse(time, 50e-6, charge)
     return columns
@@ -336,14 +336,14 @@ def powerup_waveforms(first_code=13, second_code=13, drift_mv=0.1, hits=1, excur
     columns["v(done)"] = np.where(((time > 225e-6) & (time < 240e-6)) | (time > 270e-6), VDD, 0.0)
     for bit in range(5):
         level = np.where(time < 240e-6, (first_code >> bit) & 1, (second_code >> bit) & 1)
-        columns[f"v(l_trim{bit})"] = level * VDD
+        columns[f"v(xtop.l_trim{bit})"] = level * VDD
     columns["i(vdd)"] = np.full_like(time, -0.25e-3)
     columns["i(vqsense)"] = current_pulse(time, 290e-6, charge)
     levels = {"time": time, "v(vdd)": np.minimum(time / 10e-6, 1) * VDD}
     levels["v(in)"] = 0.72 * levels["v(vdd)"] + np.where((time > 1e-6) & (time < 2e-6), excursion, 0.0)
-    levels["v(xch.amp)"] = 0.70 * levels["v(vdd)"]
+    levels["v(xtop.xch.amp)"] = 0.70 * levels["v(vdd)"]
     for name, level in (("nsink", 1.05), ("vbpf", 0.80), ("vcn", 1.27), ("vfsf", 0.65)):
-        levels[f"v(xch.{name})"] = np.minimum(time / 10e-6, 1) * level
+        levels[f"v(xtop.xch.{name})"] = np.minimum(time / 10e-6, 1) * level
     return columns, levels
 
 
@@ -355,8 +355,8 @@ def write_powerup(folder, nsink_error=0.0, **change):
 
 
 def write_powerup_op(folder, nsink_error=0.0):
-    settled = {"v(xch.amp)": [0.70 * VDD], "v(xch.nsink)": [1.05 + nsink_error], "v(xch.vbpf)": [0.80],
-               "v(xch.vcn)": [1.27], "v(xch.vfsf)": [0.65], "v(fast)": [0.6521], "v(vref)": [0.65]}
+    settled = {"v(xtop.xch.amp)": [0.70 * VDD], "v(xtop.xch.nsink)": [1.05 + nsink_error], "v(xtop.xch.vbpf)": [0.80],
+               "v(xtop.xch.vcn)": [1.27], "v(xtop.xch.vfsf)": [0.65], "v(fast)": [0.6521], "v(vref)": [0.65]}
     write(folder / "powerup_op.dat", settled)
 
 
