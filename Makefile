@@ -1,5 +1,5 @@
 # mastrel: make typical | noise CD=1p | calib | logic | draw | layout | test | signoff
-#          logic-bench | flow | spectrum LINE=co57 | sweep | linearity | datasheet | pictures
+#          logic-bench | flow | spectrum LINE=co57 | sweep | linearity | sensitivity | datasheet | pictures
 SIGNOFF_CONFIG := signoff/mastrel.toml
 CELL_CONFIGS := $(filter-out $(SIGNOFF_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CD ?= 7p
@@ -24,7 +24,7 @@ export PATH := $(VENV_BIN):$(subst $(VENV_BIN):,,$(PATH))
 quote = '$(subst ','\'',$(1))'
 
 .PHONY: all logic venv typical noise calib baseline loop budget box draw layout pictures test pytest signoff \
-	logic-bench flow spectrum sweep linearity datasheet clean check-cd check-sweep-cd check-line check-klayout
+	logic-bench flow spectrum sweep linearity sensitivity datasheet clean check-cd check-sweep-cd check-line check-klayout
 
 all: logic
 
@@ -113,6 +113,21 @@ linearity: draw venv
 		$(PYTHON) model/records.py linearity build/signoff/model.linearity.$$corner --out model/records/linearity_$$corner.csv \
 			--command "make linearity (signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0, then model/records.py linearity)" || exit 1; \
 	done
+
+# ENC, slow gain and slow peaking at tt with each bench bias moved on its own, outside CI
+SENSITIVITY_RUNS := build/signoff/sensitivity
+SENSITIVITY_SIM = signoff sim $(SIGNOFF_CONFIG) noise --corner tt --samples 0
+
+sensitivity: draw venv
+	rm -rf $(SENSITIVITY_RUNS)
+	$(SENSITIVITY_SIM) --out $(SENSITIVITY_RUNS)/nominal
+	steps=$$($(PYTHON) tools/sensitivity.py steps) || exit 1; \
+	for step in $$steps; do \
+		$(SENSITIVITY_SIM) --at $$step -j 2 --out $(SENSITIVITY_RUNS)/$${step%%=*} || exit 1; \
+	done
+	mkdir -p doc/records
+	$(PYTHON) tools/sensitivity.py record $(SENSITIVITY_RUNS) --out doc/records/sensitivity_tt.csv \
+		--generator "make sensitivity ($(SENSITIVITY_SIM), then with --at NAME=LOW,HIGH -j 2 for each step that tools/sensitivity.py steps reads from benches/bias.inc, then tools/sensitivity.py record)"
 
 # doc/datasheet.md, its plots and the README's results, from the latest sign-off runs
 datasheet: venv
