@@ -148,7 +148,8 @@ def write_record(path, rows, nominal, cells, command, corner="tt"):
                      "by Magic, the other cells schematic\n")
         handle.write(",".join(COLUMNS) + "\n")
         for name, value, scale, figures in rows:
-            changes = [100 * (figures[figure] / nominal[figure] - 1) for figure in FIGURES]
+            # rounded first, so that a change below the last digit prints as 0.00 rather than -0.00
+            changes = [round(100 * (figures[figure] / nominal[figure] - 1), 2) + 0.0 for figure in FIGURES]
             handle.write(f"{name},{value},{scale:.4g},{figures['enc_e']:.2f},{figures['slow_gain_mv_fc']:.3f},"
                          f"{figures['slow_peak_us']:.4f},{changes[0]:.2f},{changes[1]:.2f},{changes[2]:.2f}\n")
 
