@@ -287,7 +287,7 @@ Review of the signed-off channel
 
 The signed-off channel was then read with its operating points saved (loop gain from the Tian
 probe, V_DS against V_DSAT for every device, the baseline bench's tail, the layout's extraction,
-the README's commands in a fresh clone). E1 to E10 are those findings. E4 and E8 to E10 are not
+the README's commands in a fresh clone). E1 to E10 are those findings. E4, E8 and E9 are not
 covered by this landing.
 
 .. list-table::
@@ -360,10 +360,21 @@ covered by this landing.
      - Not covered yet.
      - None yet.
    * - E10
-     - The datasheet lacks pins, conditions and an example top level.
+     - The datasheet has no pin table (29 ports, 12 of them logic nets, with the bias currents, vref
+       and vth only in the benches), no example top level, operating conditions, clock, power-up
+       sequence or box result; its plots carry no title, tag or corner, and ENC against Cd is at tt
+       only.
      - datasheet
-     - Not covered yet.
-     - None yet.
+     - ``circuits/mastrel_top.spice`` holds the channel and the logic's d_cosim instance with its
+       bridges, and the channel and power-up benches use it. The bench bias is a set of parameters.
+       The datasheet reads pins, levels, clock and the power-up sequence from the netlists and
+       benches, the box table from the design notes, and a bias sensitivity record (``make
+       sensitivity``). Every plot names its corners, tag and run. ENC against Cd is drawn at three
+       corners and ENC against leakage at tt from the model's records, and the generator stops
+       when a record is missing.
+     - ``tests/test_datasheet.py`` and ``tests/test_sensitivity.py``; the ``channel`` bench at tt
+       gives the same figures through the top level (slow gain 23.34 mV/fC, peak 2.119 us,
+       0.498 mW, one hit). The model's records and the datasheet itself wait for the next sign-off run.
 
 Review of the margin changes
 ----------------------------

@@ -11,6 +11,11 @@ import make_datasheet as datasheet  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 CONFIG = os.path.join(CASES, "datasheet_signoff")
 RUN = os.path.join(CASES, "datasheet_run")
+PULSE_CONFIG = os.path.join(CASES, "datasheet_pulse_signoff")
+PULSE_RUN = os.path.join(CASES, "datasheet_pulse_run")
+RECORDS = os.path.join(CASES, "datasheet_records")
+SENSITIVITY = os.path.join(CASES, "sensitivity_tt.csv")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def load(folder=RUN):
@@ -141,15 +146,19 @@ def test_garbled_sweep_fails():
         datasheet.read_sweep(os.path.join(CASES, "datasheet_sweep_garbled.csv"))
 
 
-def test_missing_model_file_stops_the_datasheet(tmp_path, capsys):
+@pytest.mark.parametrize("missing", ["sweep_tt.csv", "sweep_ss_cold.csv", "sweep_ff_hot.csv", "leakage_tt.csv"])
+def test_missing_model_record_stops_the_datasheet(tmp_path, capsys, missing):
+    records = tmp_path / "records"
+    shutil.copytree(RECORDS, records)
+    os.remove(records / missing)
     readme = tmp_path / "README.md"
     shutil.copy(os.path.join(CASES, "datasheet_readme.md"), readme)
     before = readme.read_text()
     status = datasheet.main(["--run", RUN, "--drawn", RUN, "--config-dir", CONFIG, "--commit", "0000000",
-                             "--sweep", str(tmp_path / "sweep.csv"), "--doc", str(tmp_path),
+                             "--records", str(records), "--sensitivity", SENSITIVITY, "--doc", str(tmp_path),
                              "--readme", str(readme)])
     assert status == 1
-    assert f"{tmp_path / 'sweep.csv'}: no such file" in capsys.readouterr().err
+    assert f"{records / missing}: no such file" in capsys.readouterr().err
     assert not (tmp_path / "datasheet.md").exists()
     assert readme.read_text() == before
 
@@ -218,3 +227,198 @@ def test_noise_blocks_that_miss_the_total_fail():
     vectors, _ = spectra(total_scale=1.5)
     with pytest.raises(datasheet.DatasheetError, match="do not add up"):
         datasheet.block_spectra(vectors)
+
+
+# model records at three corners and against leakage
+
+def test_records_at_every_corner():
+    records = datasheet.read_records(RECORDS, SENSITIVITY)
+    assert sorted(records["sweeps"]) == sorted(datasheet.CORNERS)
+    _, (_, sweep) = records["sweeps"]["ff_hot"]
+    assert list(sweep["cd_pf"]) == [1, 4, 7, 12]
+    assert list(sweep["enc_transistor_e"]) == [80.0, 140.1, 196.6, 290.4]
+    _, (_, leakage) = records["leakage"]
+    assert list(leakage["ileak_na"]) == [0.05, 0.2, 0.5]
+
+
+def test_sweep_of_another_corner_fails(tmp_path):
+    records = tmp_path / "records"
+    shutil.copytree(RECORDS, records)
+    shutil.copy(records / "sweep_tt.csv", records / "sweep_ss_cold.csv")
+    with pytest.raises(datasheet.DatasheetError, match="does not name the corner ss_cold"):
+        datasheet.read_records(str(records), SENSITIVITY)
+
+
+def test_shot_noise_of_the_leakage():
+    # 2 q I through an ideal CR-RC of 2 us: about 108 e- at 0.5 nA, and a tenth of the current
+    # gives sqrt(10) less
+    assert datasheet.shot_noise_enc(0.5e-9) == pytest.approx(107.5, abs=0.5)
+    assert datasheet.shot_noise_enc(0.05e-9) == pytest.approx(107.5 / 10 ** 0.5, abs=0.3)
+
+
+def test_plots_are_written(tmp_path):
+    records = datasheet.read_records(RECORDS, SENSITIVITY)
+    datasheet.plot_enc({corner: record for corner, (_, record) in records["sweeps"].items()}, load(),
+                       str(tmp_path / "enc.png"))
+    datasheet.plot_leakage(records["leakage"][1][1], str(tmp_path / "leakage.png"))
+    assert (tmp_path / "enc.png").stat().st_size > 1000
+    assert (tmp_path / "leakage.png").stat().st_size > 1000
+
+
+# sensitivity record
+
+def test_sensitivity_rows():
+    _, record = datasheet.read_sensitivity(SENSITIVITY)
+    rows = datasheet.sensitivity_rows(record)
+    assert list(rows) == ["ibias_pre", "ibias_rf", "irep", "ibias_slow", "ibias_fast", "ibias_disc", "vref"]
+    (low, low_value, low_changes), (high, high_value, high_changes) = rows["ibias_pre"]
+    assert (low, low_value, high, high_value) == (0.8, "8u", 1.2, "12u")
+    assert low_changes == (3.44, 0.44, 1.67)
+    assert high_changes == (-0.66, -0.85, -1.59)
+
+
+def test_sensitivity_without_nominal_fails(tmp_path):
+    path = tmp_path / "sensitivity_tt.csv"
+    lines = open(SENSITIVITY).read().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("nominal")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="one nominal row"):
+        datasheet.read_sensitivity(str(path))
+
+
+def test_sensitivity_section_compares_with_the_margins():
+    text = datasheet.sensitivity_section(load(PULSE_RUN, PULSE_CONFIG), SENSITIVITY, datasheet.read_sensitivity(SENSITIVITY))
+    assert "| `ibias_pre` | 8u / 12u | +3.4 / -0.7 % | +0.4 / -0.8 % | +1.7 / -1.6 % |" in text
+    # the slow peak's margin at ss_cold (2.4%) is larger than any step's move; the case run
+    # misses the slow gain at ss_cold, which is said rather than compared
+    assert "`ibias_pre` moves the slow peaking" not in text
+    assert "the slow gain already misses its limit at ss_cold" in text
+
+
+# pins, top level, conditions and sequence from a copy of the tree
+
+TREE_FILES = ("circuits/mastrel_top.spice", "circuits/channel.spice", "benches/bias.inc", "benches/channel.sp",
+              "benches/powerup.sp", "benches/detector.inc", "logic/calib.sv", "doc/design_notes.md")
+
+
+def tree(tmp_path, change=None):
+    for name in TREE_FILES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(os.path.join(ROOT, name), tmp_path / name)
+    if change:
+        name, old, new = change
+        text = (tmp_path / name).read_text()
+        assert old in text
+        (tmp_path / name).write_text(text.replace(old, new))
+    return datasheet.Sources(str(tmp_path))
+
+
+def load(folder=RUN, config=CONFIG):
+    return datasheet.Run(folder, config)
+
+
+def pin_table(tmp_path, change=None):
+    rows = datasheet.pin_rows(load(PULSE_RUN, PULSE_CONFIG), tree(tmp_path, change),
+                              datasheet.read_sensitivity(SENSITIVITY))
+    return {row[0]: row for row in rows}
+
+
+def test_pins_read_from_the_benches(tmp_path):
+    pins = pin_table(tmp_path, ("benches/bias.inc", "ibias_disc=4u", "ibias_disc=6u"))
+    assert len(pins) == 19
+    assert pins["ibias_disc"][2].startswith("6 uA into the pin")
+    assert pins["irep"][2].startswith("1 nA into the pin")
+    assert pins["vth"][2].startswith("0.68 V, 30 mV above vref")
+    assert pins["clk"][2].startswith("0 to vdd, 2 MHz, 2 ns edges")
+    assert pins["fast"][2] == "positive pulses above vref, 21.16 mV/fC at tt"
+    assert pins["slow"][3] == "load 1 pF"
+    assert "and3b_2" in pins["hit"][4]
+    assert pins["vdd"][2].startswith("277 uA at 1.8 V")
+    assert pins["ibias_pre"][3].startswith("simulated at 0.8 and 1.2 times")
+
+
+def test_pin_without_an_entry_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="pins test_out have no entry"):
+        pin_table(tmp_path, ("circuits/mastrel_top.spice", "+ vdd vss\n", "+ test_out vdd vss\n"))
+
+
+def test_logic_nets(tmp_path):
+    ports, rows = datasheet.logic_rows(tree(tmp_path))
+    assert len(ports) == 31
+    nets = {row[0]: row[1] for row in rows}
+    assert len(nets) == 12
+    assert nets["l_disc"] == "out of the channel, into the logic"
+    assert nets["l_trim4"] == "out of the logic, into the channel"
+
+
+def test_logic_net_without_a_bridge_fails(tmp_path):
+    sources = tree(tmp_path, ("circuits/mastrel_top.spice", "[l_mute l_done", "[l_spare l_done"))
+    with pytest.raises(datasheet.DatasheetError, match="l_mute reaches no bridge"):
+        datasheet.logic_rows(sources)
+
+
+def test_powerup_sequence(tmp_path):
+    times = datasheet.sequence(tree(tmp_path))
+    assert times["ramp"] == pytest.approx(10e-6)
+    assert times["release"] == pytest.approx(50e-6, rel=1e-3)
+    assert times["start"] == pytest.approx(650e-6, rel=1e-3)
+    assert times["start_width"] == pytest.approx(1e-6, rel=1e-3)
+    assert times["again"] == pytest.approx(2e-6, rel=1e-2)
+
+
+def test_powerup_bias_must_match_the_bench_bias(tmp_path):
+    sources = tree(tmp_path, ("benches/bias.inc", "ibias_disc=4u", "ibias_disc=6u"))
+    with pytest.raises(datasheet.DatasheetError, match="idisc settles at 4 uA where benches/bias.inc gives 6 uA"):
+        datasheet.check_powerup_bias(sources, datasheet.bias_currents(sources))
+
+
+def test_box_section_counts_the_cases_outside(tmp_path):
+    text = datasheet.box_section(load(PULSE_RUN, PULSE_CONFIG), tree(tmp_path))
+    assert "in 13 of 34 cases (bold) and lies on a limit in 1 (italic), from 1.21 to 2.94 us" in text
+    assert "**1.21 us**" in text and "*1.50 us*" in text and "| 2.13 us |" in text
+
+
+def test_garbled_box_table_fails(tmp_path):
+    sources = tree(tmp_path, ("doc/design_notes.md", "| 2.13 us | 1.77 us |", "| 2.13 us | fast |"))
+    with pytest.raises(datasheet.DatasheetError, match="unparsed box cell 'fast'"):
+        datasheet.box_section(load(PULSE_RUN, PULSE_CONFIG), sources)
+
+
+# calibration rows of the README
+
+def test_offset_and_threshold_cells():
+    run = load(PULSE_RUN, PULSE_CONFIG)
+    assert datasheet.raw_offset_cells(run, ["raw_offset"]) == [
+        "-0.150 to 0.120 fC, sigma 0.0820", "-0.0500 to 0.210 fC, sigma 0.105", "-0.300 to 0.0100 fC, sigma 0.146"]
+    assert datasheet.per_corner(run, ["pulse_threshold"]) == ["-0.120 to 0.0500 fC", "0.0200 to 0.210 fC",
+                                                             "-0.250 to -0.0300 fC"]
+    assert datasheet.threshold_cells(run, [])[0] == "1 / 0.880 to 1.050 fC, noise 0.0500 to 0.0520 fC"
+    assert datasheet.least_margin(run.row("pulse_threshold")) == "17% (ff_hot)"
+
+
+def test_pulse_rows_only_where_configured():
+    specification, own = datasheet.readme_rows(load(PULSE_RUN, PULSE_CONFIG))
+    assert any(line[1] == ["pulse_threshold"] for line in specification)
+    assert any(line[0].startswith("programmed / pulse threshold") for line in own)
+    specification, own = datasheet.readme_rows(load())
+    assert not any("pulse_threshold" in line[1] for line in specification)
+
+
+def test_missing_threshold_print_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(PULSE_RUN, folder)
+    log = folder / "spec" / "calib" / "ss_cold_cd_7p_ileak_0.05n_sample_2" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("noise_fc")))
+    with pytest.raises(datasheet.DatasheetError, match="sample_2/post.log: no figure noise_fc"):
+        datasheet.threshold_cells(load(str(folder), PULSE_CONFIG), [])
+
+
+def test_step_beyond_a_margin_is_named(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(PULSE_RUN, folder)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("slow_peaking,ss_cold cd=7p ileak=0.05n,2.441",
+                                                 "slow_peaking,ss_cold cd=7p ileak=0.05n,2.49"))
+    text = datasheet.sensitivity_section(load(str(folder), PULSE_CONFIG), SENSITIVITY,
+                                         datasheet.read_sensitivity(SENSITIVITY))
+    assert "`ibias_pre` moves the slow peaking by up to 1.7% at tt, more than its 0.4% margin at ss_cold" in text
+    assert "`ibias_fast` moves the slow peaking" not in text

@@ -2,6 +2,7 @@
 
 import argparse
 import glob
+import math
 import os
 import re
 import sys
@@ -91,6 +92,8 @@ def read_figures(folder):
             figures[name] = float(printed[name])
         except ValueError:
             raise SensitivityError(f"{path}: unparsed figure {name} = {printed[name]}") from None
+        if not math.isfinite(figures[name]):
+            raise SensitivityError(f"{path}: figure {name} is not finite")
     return figures
 
 

@@ -1,0 +1,1 @@
+* preamp, extracted by Magic
