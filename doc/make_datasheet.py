@@ -627,9 +627,10 @@ def figure_axes(rows=1):
 
 def save(plt, figure, path, title):
     import io
+    import textwrap
     from PIL import Image
 
-    figure.suptitle(title, fontsize=8)
+    figure.suptitle("\n".join(textwrap.wrap(title, 90)), fontsize=8)
     figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100)
@@ -1092,6 +1093,11 @@ def powerup_section(run, sources, currents):
 
 # bias sensitivity and the box
 
+def signed(percent):
+    """A change in percent with its sign, and a plain 0.0 where it rounds to nothing."""
+    return "0.0" if abs(percent) < 0.05 else f"{percent:+.1f}"
+
+
 def sensitivity_section(run, path, sensitivity):
     comment, record = sensitivity
     rows = sensitivity_rows(record)
@@ -1100,7 +1106,7 @@ def sensitivity_section(run, path, sensitivity):
     for name, steps in rows.items():
         (low_scale, low_value, low), (high_scale, high_value, high) = steps
         lines.append([f"`{name}`", f"{low_value} / {high_value}"] +
-                     [f"{low[index]:+.1f} / {high[index]:+.1f} %" for index in range(3)])
+                     [f"{signed(low[index])} / {signed(high[index])} %" for index in range(3)])
 
     # a step that moves a figure by more than that figure's least margin over the corners
     margins = {"ENC": run.row("enc"), "slow gain": run.row("slow_gain"), "slow peaking": run.row("slow_peaking")}

@@ -422,3 +422,96 @@ def test_step_beyond_a_margin_is_named(tmp_path):
                                          datasheet.read_sensitivity(SENSITIVITY))
     assert "`ibias_pre` moves the slow peaking by up to 1.7% at tt, more than its 0.4% margin at ss_cold" in text
     assert "`ibias_fast` moves the slow peaking" not in text
+
+
+# the whole datasheet from a synthetic run of the project's own configuration
+
+def where_strings(spec, corners):
+    """Places as signoff writes them: corner, parameters in name order, sample or statistic."""
+    import itertools
+    at = spec.get("at", {})
+    names = sorted(at)
+    choices = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    places = []
+    for corner in spec.get("corners", corners):
+        for combination in itertools.product(*choices):
+            base = " ".join([corner] + [f"{name}={value}" for name, value in zip(names, combination)])
+            if "statistic" in spec:
+                places.append(f"{base}, {spec['statistic']} of {spec['samples']} samples")
+            elif "samples" in spec:
+                places += [f"{base} sample {sample}" for sample in (1, 2)]
+            else:
+                places.append(base)
+    return places
+
+
+def synthetic_run(tmp_path):
+    import json
+    import test_measure
+
+    config = datasheet.read_config(os.path.join(ROOT, "signoff", "mastrel.toml"))
+    corners = [corner["name"] for corner in config["corner"]]
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    for spec in config["spec"]:
+        low, high = spec.get("min"), spec.get("max")
+        value = (low + high) / 2 if low is not None and high is not None else \
+            (high * 0.8 if high else low * 1.2 if low else 1.0)
+        for place in where_strings(spec, corners):
+            lines.append(f"{spec['name']},\"{place}\",{value:g},{spec.get('unit', '')},extracted")
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    figures = {"preamp.area_um2": 25258, "pbias.area_um2": 19979, "rfbias.area_um2": 1309}
+    items = [{"name": spec["name"], "status": "pass", "text": ""} for spec in config["spec"]]
+    (folder / "report.json").write_text(json.dumps({
+        "version": "test", "name": "mastrel", "verdict": "OPEN", "inputs": {}, "figures": figures,
+        "checks": {"spec": {"status": "open", "items": items}}}))
+
+    for corner in corners:
+        channel = folder / "spec" / "channel" / f"{corner}_cd_7p_ileak_0.05n"
+        channel.mkdir(parents=True)
+        test_measure.write(channel / "channel.dat", test_measure.channel_waveforms(21.5, 30.0))
+        (channel / "post.log").write_text("fast_gain_mv_fc = 30\n")
+        for sample in (1, 2):
+            calib = folder / "spec" / "calib" / f"{corner}_cd_7p_ileak_0.05n_sample_{sample}"
+            calib.mkdir(parents=True)
+            (calib / "post.log").write_text(f"raw_fc = {0.1 * sample}\nresidual_fc = 0.01\nprogrammed_fc = 1\n"
+                                            "threshold_fc = 1.05\nthreshold_error_fc = 0.05\nnoise_fc = 0.05\n")
+
+    # output noise of the input device and the leakage, whose powers add up to the total
+    noise = folder / "spec" / "noise" / "tt_cd_7p_ileak_0.05n"
+    noise.mkdir(parents=True)
+    names = ["frequency", "inoise_spectrum", "onoise.m.xch.xpre.x36.msky130_fd_pr__pfet_01v8_lvt", "onoise_rshot",
+             "onoise_spectrum"]
+    rows = [(frequency, 1e-12, 4e-7, 3e-7, 5e-7) for frequency in (1e2, 1e4, 1e6)]
+    text = ["Title: test", "Plotname: noise", "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}",
+            "Variables:"] + [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)] + ["Values:"]
+    for index, row in enumerate(rows):
+        text += [f" {index}\t{row[0]:g}"] + [f"\t{value:g}" for value in row[1:]]
+    (noise / "noise_device_spectra.raw").write_text("\n".join(text) + "\n")
+    return str(folder)
+
+
+def test_whole_datasheet(tmp_path):
+    run = synthetic_run(tmp_path)
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    for cell in datasheet.DRAWN_CELLS:
+        (doc / f"{cell}.png").write_bytes(b"")
+    readme = tmp_path / "README.md"
+    shutil.copy(os.path.join(CASES, "datasheet_readme.md"), readme)
+    status = datasheet.main(["--run", run, "--drawn", run, "--config-dir", os.path.join(ROOT, "signoff"),
+                             "--commit", "0000000", "--records", RECORDS, "--sensitivity", SENSITIVITY,
+                             "--doc", str(doc), "--readme", str(readme)])
+    assert status == 0
+    text = (doc / "datasheet.md").read_text()
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert headings[:5] == ["## Pins", "## Example top level", "## Operating conditions", "## Power-up sequence",
+                            "## Results"]
+    for section in ("## Bias sensitivity", "## Over the box", "## Noise model"):
+        assert section in headings
+    for plot in ("pulses", "noise", "trim", "enc", "leakage"):
+        assert (doc / f"datasheet_{plot}.png").stat().st_size > 1000
+    assert "| `ibias_disc` | 3.2u / 4.8u |" in text
+    assert "xtop in slow fast vth vref" in text
+    assert "<!-- results begin -->" in readme.read_text()
