@@ -1,7 +1,9 @@
 * mastrel top level: the channel with its calibration logic, as a chip instantiates it
 .include channel.spice
 
-* Verilator model of logic/calib.sv; $ROOT is filled in by signoff
+* Verilator model of logic/calib.sv, found through $ROOT, which signoff fills in
+* The bridges swing between ground and the vdd parameter, not the vdd pin, so vss must be
+* ground and the supply at its parameter whenever the logic runs.
 .model calib_logic d_cosim simulation="$ROOT/build/cosim/calib_cosim.so"
 .model calib_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 .model calib_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
