@@ -420,7 +420,7 @@ def raw_offset_cells(run, names):
     for corner in CORNERS:
         if corner not in raw or corner not in sigma:
             raise DatasheetError(f"no raw offset at {corner}")
-        cells.append(f"{spread(raw[corner], 'fC')}, sigma {number(sigma[corner])}")
+        cells.append(f"{spread(raw[corner], 'fC')}, sigma {number(sigma[corner])} fC")
     return cells
 
 

@@ -388,7 +388,8 @@ def test_garbled_box_table_fails(tmp_path):
 def test_offset_and_threshold_cells():
     run = load(PULSE_RUN, PULSE_CONFIG)
     assert datasheet.raw_offset_cells(run, ["raw_offset"]) == [
-        "-0.150 to 0.120 fC, sigma 0.0820", "-0.0500 to 0.210 fC, sigma 0.105", "-0.300 to 0.0100 fC, sigma 0.146"]
+        "-0.150 to 0.120 fC, sigma 0.0820 fC", "-0.0500 to 0.210 fC, sigma 0.105 fC",
+        "-0.300 to 0.0100 fC, sigma 0.146 fC"]
     assert datasheet.per_corner(run, ["pulse_threshold"]) == ["-0.120 to 0.0500 fC", "0.0200 to 0.210 fC",
                                                              "-0.250 to -0.0300 fC"]
     assert datasheet.threshold_cells(run, [])[0] == "1 / 0.880 to 1.050 fC, noise 0.0500 to 0.0520 fC"
