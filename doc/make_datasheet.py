@@ -609,6 +609,13 @@ def record_generator(comment):
     return match.group(1) if match else "an unnamed command"
 
 
+def record_source(comment):
+    """Tag and short command of a model record, from its header, for a plot's title."""
+    tag = "extracted core" if "extracted" in comment else "schematic"
+    command = record_generator(comment).split(" (")[0]
+    return f"transistors ({tag}) and model, {command}"
+
+
 def shot_noise_enc(ileak, peaking=2e-6):
     """ENC of the leakage's own shot noise through an ideal CR-RC shaper of the given peaking time."""
     return math.sqrt(math.e ** 2 / 8 * 2 * ELECTRON * ileak * peaking) / ELECTRON
@@ -678,6 +685,7 @@ def plot_pulses(run, path):
 
 def plot_enc(sweeps, run, path):
     plt, figure, (axis,) = figure_axes()
+    sources = sorted({record_source(comment) for comment, _ in sweeps.values()})
     for corner, (_, sweep) in sweeps.items():
         line, = axis.plot(sweep["cd_pf"], sweep["enc_model_e"], "-", label=f"{corner}, model")
         axis.plot(sweep["cd_pf"], sweep["enc_transistor_e"], "o", color=line.get_color(),
@@ -689,10 +697,11 @@ def plot_enc(sweeps, run, path):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     save(plt, figure, path, f"ENC against detector capacitance, 0.05 nA, at {corner_list(sweeps)} "
-         "(transistors and model, the model's records)")
+         f"({'; '.join(sources)})")
 
 
-def plot_leakage(record, path):
+def plot_leakage(leakage, path):
+    comment, record = leakage
     plt, figure, (axis,) = figure_axes()
     leakage = record["ileak_na"]
     axis.plot(leakage, record["enc_model_e"], "-", label="model")
@@ -704,7 +713,7 @@ def plot_leakage(record, path):
     axis.set_ylabel("ENC (e- rms)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    save(plt, figure, path, "ENC against leakage, 7 pF, at tt (transistors and model, the model's record)")
+    save(plt, figure, path, f"ENC against leakage, 7 pF, at tt ({record_source(comment)})")
 
 
 def block_spectra(spectra):
@@ -1290,7 +1299,7 @@ def datasheet(run, drawn_runs, records, sources, doc_dir, commit):
     trim_tag = plot_trim(run, os.path.join(doc_dir, "datasheet_trim.png"))
     plot_enc({corner: record for corner, (_, record) in records["sweeps"].items()}, run,
              os.path.join(doc_dir, "datasheet_enc.png"))
-    plot_leakage(records["leakage"][1][1], os.path.join(doc_dir, "datasheet_leakage.png"))
+    plot_leakage(records["leakage"][1], os.path.join(doc_dir, "datasheet_leakage.png"))
     common, specification, own = results_tables(run)
     samples = samples_per_corner(run)
     sensitivity_path, sensitivity = records["sensitivity"]
