@@ -523,3 +523,23 @@ def test_whole_datasheet(tmp_path):
     assert "| `ibias_disc` | 3.2u / 4.8u |" in text
     assert "xtop in slow fast vth vref" in text
     assert "<!-- results begin -->" in readme.read_text()
+
+
+# values of the netlists
+
+@pytest.mark.parametrize("text, expected", [
+    ("10u", 10e-6), ("1k", 1e3), ("0.65", 0.65), ("{vref + 0.030}", 0.68), ("{tstart+2n}", 650.002e-6),
+    ("{0.5*vdd}", 0.9), ("{-vref}", -0.65),
+])
+def test_spice_values(text, expected):
+    parameters = {"vref": 0.65, "tstart": 650e-6, "vdd": 1.8}
+    assert datasheet.integration.evaluate(text, parameters, "case") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{vth + 1}", "unknown parameter vth"), ("{vref ** 2}", "unsupported expression"), ("{vref +}", "unparsed"),
+    ("ten", "not a SPICE number"),
+])
+def test_bad_spice_values_fail(text, message):
+    with pytest.raises(datasheet.integration.SourceError, match=message):
+        datasheet.integration.evaluate(text, {"vref": 0.65}, "case")
