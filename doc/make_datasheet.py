@@ -769,17 +769,17 @@ def plot_trim(run, path):
 
 # pins, top level, conditions and sequence
 
-# What each pin of mastrel_top is and what drives it. Levels are read from the benches below;
-# only what no file of the tree holds is written here.
+# What each pin is and what a chip connects to it. Levels are read from the benches, so only
+# the words live here.
 PINS = {
-    "in": ("input", "the strip, DC coupled; holes flow in"),
+    "in": ("input", "the strip, DC coupled (holes flow in)"),
     "slow": ("output", "slow shaper, to the chip's peak sampler or ADC"),
-    "fast": ("output", "fast shaper, inside to the discriminator; a monitor outside"),
+    "fast": ("output", "fast shaper, a monitor outside the channel"),
     "vth": ("input", "the chip's threshold reference"),
     "vref": ("input", "the chip's baseline reference"),
     "ibias_pre": ("current in", "a current source from vdd"),
     "ibias_rf": ("current in", "a current source from vdd"),
-    "irep": ("current in", "a current source from vdd of its own"),
+    "irep": ("current in", "a current source from vdd"),
     "ibias_slow": ("current in", "a current source from vdd"),
     "ibias_fast": ("current in", "a current source from vdd"),
     "ibias_disc": ("current in", "a current source from vdd"),
@@ -796,7 +796,7 @@ PINS = {
 BIAS_USE = {
     "ibias_pre": "preamplifier and follower bias (pbias)",
     "ibias_rf": "rfbias copy of the input node",
-    "irep": "replica of Rf in rfbias; no on-chip mirror bridges microamps to this current",
+    "irep": "replica of Rf in rfbias, a source of its own because no mirror bridges microamps to it",
     "ibias_slow": "slow shaper OTA",
     "ibias_fast": "fast shaper OTA",
     "ibias_disc": "discriminator and trim DAC",
@@ -838,7 +838,7 @@ class Sources:
         self.bias = integration.Netlist(path("benches", "bias.inc"), {"vdd": vdd}, root)
         self.bench = integration.Netlist(path("benches", "channel.sp"), {**self.bias.parameters, "vdd": vdd}, root)
         self.powerup = integration.Netlist(path("benches", "powerup.sp"), {"vdd": vdd}, root)
-        self.detector = integration.Netlist(path("benches", "detector.inc"), {"vdd": vdd, "cd": 7e-12, "ileak": 5e-11}, root)
+        self.detector = integration.Netlist(path("benches", "detector.inc"), {"vdd": vdd}, root)
         self.logic = integration.logic_parameters(path("logic", "calib.sv"))
         self.notes = path("doc", "design_notes.md")
         self.vdd = vdd
@@ -957,14 +957,14 @@ def pin_rows(run, sources, sensitivity):
                          tolerance, driver, sources.bias.name])
         elif pin == "vref":
             rows.append([pin, direction, f"{si(vref, 'V')} through {si(sources.bias.value('rvref'), 'ohm')} and "
-                         f"{si(sources.bias.value('cvref'), 'F')}; the baseline of slow and fast and the zero of the trim",
+                         f"{si(sources.bias.value('cvref'), 'F')}, the baseline of slow and fast and the zero of the trim",
                          "20 mV either side in row saturation_margin and in Bias sensitivity", driver, sources.bias.name])
         elif pin == "vth":
             rows.append([pin, direction, f"{si(vth, 'V')}, {1e3 * (vth - vref):.0f} mV above vref, through "
                          f"{si(sources.bench.value('rvth'), 'ohm')} and {si(sources.bench.value('cvth'), 'F')}",
                          "the threshold is vth - vref, so vth should follow vref", driver, sources.bench.name])
         elif pin == "in":
-            rows.append([pin, direction, "positive charge, 2.64 fC for 59.54 keV; leakage into the pin",
+            rows.append([pin, direction, "positive charge (2.64 fC for 59.54 keV) and the leakage, both into the pin",
                          "1 to 7 pF and 0.05 to 0.5 nA (Operating conditions)", driver,
                          f"{sources.detector.name}, the specification"])
         elif pin == "slow":
@@ -975,7 +975,8 @@ def pin_rows(run, sources, sensitivity):
                          "no load outside the channel in the benches", driver, f"run {run.name}"])
         elif pin == "clk":
             rows.append([pin, direction, f"0 to vdd, {si(1 / timing['period'], 'Hz')}, {si(timing['rise'], 's')} edges",
-                         "the trim search settles 4 cycles a bit, set for this clock", driver, sources.bench.name])
+                         f"the trim search settles {sources.logic['SETTLE']} cycles a bit, set for this clock",
+                         driver, sources.bench.name])
         elif pin in ("rst_n", "por_n", "start"):
             use = {"rst_n": "active low, resets the calibration logic (code 10000, cal low, done low)",
                    "por_n": "active low, closes the preamplifier's reset switch and the bias filters' bypass, and blocks hit",
@@ -984,8 +985,8 @@ def pin_rows(run, sources, sensitivity):
         elif pin in ("hit", "done"):
             instance, cell = sources.channel.driver(pin)
             use = {"hit": "one high pulse a deposit above the threshold", "done": "high once the search has finished"}[pin]
-            rows.append([pin, direction, f"0 to vdd, {use}", "no load outside the channel in the benches",
-                         f"{driver}; driven by {cell}", sources.channel.name])
+            rows.append([pin, direction, f"0 to vdd from {cell}, {use}", "no load outside the channel in the benches",
+                         driver, sources.channel.name])
         elif pin == "vdd":
             rows.append([pin, direction, f"{si(power * 1e-3 / sources.vdd, 'A')} at {sources.vdd:g} V, tt, idle, "
                          "with the bias currents", "1.62 to 1.98 V", driver, f"run {run.name}, row power"])

@@ -338,7 +338,7 @@ def test_pins_read_from_the_benches(tmp_path):
     assert pins["clk"][2].startswith("0 to vdd, 2 MHz, 2 ns edges")
     assert pins["fast"][2] == "positive pulses above vref, 21.16 mV/fC at tt"
     assert pins["slow"][3] == "load 1 pF"
-    assert "and3b_2" in pins["hit"][4]
+    assert pins["hit"][2].startswith("0 to vdd from sky130_fd_sc_hd__and3b_2")
     assert pins["vdd"][2].startswith("277 uA at 1.8 V")
     assert pins["ibias_pre"][3].startswith("simulated at 0.8 and 1.2 times")
 
