@@ -14,7 +14,7 @@ COLUMNS = ("parameter", "value", "scale", "enc_e", "slow_gain_mv_fc", "slow_peak
            "enc_change_pct", "slow_gain_change_pct", "slow_peak_change_pct")
 
 # Currents step by 20% either way. vref steps by the 20 mV that row saturation_margin already
-# covers, because 20% of it (130 mV) would only show the shapers leaving saturation.
+# covers, because 20% of it (130 mV) lies far outside the range that row holds the shapers to.
 CURRENT_STEPS = (0.8, 1.2)
 VREF_STEP_V = 0.02
 
