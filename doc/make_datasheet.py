@@ -20,7 +20,7 @@ import integration  # noqa: E402
 import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-MODEL_ROWS = ("model_agreement", "model_enc", "fwhm_am241")
+MODEL_ROWS = ("model_agreement", "model_agreement_12p", "model_enc", "fwhm_am241")
 SWEEP_COLUMNS = ("cd_pf", "enc_transistor_e", "enc_model_e", "enc_error_pct")
 LEAKAGE_COLUMNS = ("ileak_na", "enc_transistor_e", "enc_model_e", "enc_error_pct")
 SENSITIVITY_COLUMNS = ("parameter", "value", "scale", "enc_e", "slow_gain_mv_fc", "slow_peak_us",
@@ -384,6 +384,7 @@ def readme_rows(run):
         ("second deposit 20 us after the first against a lone one, 0.05 / 0.5 nA", ["slow_pileup_low_leakage", "slow_pileup_high_leakage"]),
         ("slow gain at 122.06 keV against 59.54 keV, 0.05 / 0.5 nA", ["slow_linearity_low_leakage", "slow_linearity_high_leakage"]),
         ("ENC from the model, 7 pF, 0.05 nA", ["model_enc"]),
+        ("model ENC against transistor ENC, 12 pF", ["model_agreement_12p"]),
         ("power-up: hits, 0.05 / 0.5 nA", ["powerup_function"]),
         ("power-up: slow gain, 0.05 / 0.5 nA", ["powerup_slow_gain"]),
         ("power-up: slow peaking, 0.05 / 0.5 nA", ["powerup_slow_peaking"]),
