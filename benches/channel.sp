@@ -21,7 +21,8 @@ rstart start_src start 100
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 rclk clk_src clk 100
 
-* threshold: 1 fC at the fast gain above the baseline
+* threshold 30 mV above vref, which the fast gain makes about 1.45 fC at tt and 1.38 to 1.57 fC
+* over the corners (programmed_fc of the calib bench)
 vvth vth_src 0 {0.65 + 0.030}
 rvth vth_src vth 1k
 cvth vth 0 1p

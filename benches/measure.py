@@ -11,6 +11,9 @@ ELECTRON = 1.602176634e-19
 # A pulse counts as present above half of the lowest slow gain of the specification (15 mV/fC).
 PRESENT_MV_PER_FC = 7.5
 
+# deposits in the calib bench's bisection of the pulse threshold
+BISECTION_STEPS = 6
+
 
 class MeasureError(Exception):
     pass
@@ -400,8 +403,8 @@ def baseline(folder, vdd):
     return figures
 
 
-def ramps(time, values, shortest=2e-6):
-    """Spans of at least shortest over which values rise steadily, as (start, stop) pairs.
+def ramps(time, values, shortest=2e-6, falling=False):
+    """Spans of at least shortest over which values rise (or fall) steadily, as (start, stop) pairs.
 
     The waveform is resampled every 100 ns, so that a glitch coupled into the threshold
     (the mux switching, a clock edge) neither starts a ramp nor splits one.
@@ -410,55 +413,128 @@ def ramps(time, values, shortest=2e-6):
     if len(grid) < 3:
         raise MeasureError("the run is too short to hold a ramp")
     slope = np.diff(np.interp(grid, time, values)) / 100e-9
+    if falling:
+        slope = -slope
     steady = np.percentile(slope, 95)
     if steady <= 0:
-        raise MeasureError("the threshold never ramps")
-    rising = np.concatenate(([False], slope > 0.25 * steady, [False]))
-    starts = np.flatnonzero(rising[1:] & ~rising[:-1])
-    stops = np.flatnonzero(~rising[1:] & rising[:-1])
+        raise MeasureError(f"the threshold never {'falls' if falling else 'rises'}")
+    moving = np.concatenate(([False], slope > 0.25 * steady, [False]))
+    starts = np.flatnonzero(moving[1:] & ~moving[:-1])
+    stops = np.flatnonzero(~moving[1:] & moving[:-1])
     return [(float(grid[a]), float(grid[b])) for a, b in zip(starts, stops) if grid[b] - grid[a] >= shortest]
 
 
 def trip_point(time, threshold, output, start, stop, vdd):
-    """Threshold at which the output is high half the time, over a linear ramp.
+    """Threshold at which the output is high half the time, over a linear ramp either way.
 
-    With noise, the chance that the output is high falls from 1 to 0 across the trip
-    point, so over a linear ramp the share of time high, times the ramp's span, is the
-    distance from the ramp's start to the trip point.
+    The output is high while the threshold lies below the trip point. With noise, the chance
+    that it is high falls from 1 to 0 across the trip point, so over a linear ramp the share of
+    time high, times the ramp's span, is the distance from the ramp's lower end to the trip point.
     """
-    low, high = value_at(time, threshold, start), value_at(time, threshold, stop)
-    if value_at(time, output, start) < vdd / 2 or value_at(time, output, stop) > vdd / 2:
-        raise MeasureError(f"the trip point lies outside the ramp from {low:.4g} to {high:.4g} V")
+    first, last = value_at(time, threshold, start), value_at(time, threshold, stop)
+    low, high = min(first, last), max(first, last)
+    at_low, at_high = (start, stop) if first < last else (stop, start)
+    if value_at(time, output, at_low) < vdd / 2 or value_at(time, output, at_high) > vdd / 2:
+        raise MeasureError(f"the trip point lies outside the ramp from {first:.4g} to {last:.4g} V")
     share = mean_over(time, (output > vdd / 2).astype(float), start, stop)
     return low + share * (high - low)
 
 
-def calib(folder, vdd):
-    data = read_wrdata(os.path.join(folder, "calib.dat"))
-    time, fast = column(data, "time"), column(data, "v(fast)")
-    threshold, output = column(data, "v(vth)"), column(data, "v(hit)")
-    spans = ramps(time, threshold)
-    if len(spans) != 2:
-        raise MeasureError(f"{len(spans)} threshold ramps where two were expected")
+def swept_trip_point(time, threshold, output, vdd):
+    """Mean of the trip points read on one rising and one falling ramp, in which the
+    comparator's delay and any hysteresis cancel; also each of the two."""
+    rising, falling = ramps(time, threshold), ramps(time, threshold, falling=True)
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"{len(rising)} rising and {len(falling)} falling ramps where one of each was expected")
+    up = trip_point(time, threshold, output, *rising[0], vdd)
+    down = trip_point(time, threshold, output, *falling[0], vdd)
+    return (up + down) / 2, up, down
+
+
+def static_trip_point(threshold, output, vdd):
+    """Threshold of a DC sweep at which the output falls through vdd / 2, exactly once."""
+    if len(threshold) < 3 or np.any(np.diff(threshold) <= 0):
+        raise MeasureError("the swept threshold must rise")
+    high = output > vdd / 2
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(falls) != 1 or np.any(~high[:falls[0] + 1]) or np.any(high[falls[0] + 1:]):
+        raise MeasureError(f"the output crosses vdd / 2 {np.count_nonzero(high[:-1] != high[1:])} times in the sweep")
+    k = falls[0]
+    return float(threshold[k] + (vdd / 2 - output[k]) * (threshold[k + 1] - threshold[k]) / (output[k + 1] - output[k]))
+
+
+def pulse_step(data, vdd):
+    """Charge of one bisection step's deposit, whether hit fired after it, and vth - vref."""
+    time, hit = column(data, "time"), column(data, "v(hit)")
     start, charge = deposit(time, column(data, "i(vqsense)"))
+    if rising_edges(time[time < start], hit[time < start], 0.3 * vdd, 0.7 * vdd) or hit[0] > 0.3 * vdd:
+        raise MeasureError(f"hit is high before the deposit at {start:g} s")
+    fired = rising_edges(time, hit, 0.3 * vdd, 0.7 * vdd, after=start)
+    if fired > 1:
+        raise MeasureError(f"{fired} hits for one deposit")
+    programmed = mean_over(time, column(data, "v(vth)") - column(data, "v(vref)"), time[0], start)
+    return charge, bool(fired), programmed
+
+
+def fifty_percent(steps):
+    """Charge halfway between the heaviest deposit that did not fire and the lightest that did."""
+    fired = [charge for charge, hit in steps if hit]
+    missed = [charge for charge, hit in steps if not hit]
+    if not fired or not missed:
+        raise MeasureError(f"the bisection never {'fired' if not fired else 'missed'}, so its range holds no 50% point")
+    if max(missed) >= min(fired):
+        raise MeasureError(f"a deposit of {max(missed):.4g} C missed while one of {min(fired):.4g} C fired")
+    return (max(missed) + min(fired)) / 2
+
+
+def calib(folder, vdd):
+    def path(name):
+        return os.path.join(folder, name)
+
+    # fast gain and baseline from the 59.54 keV deposit after the ramps
+    ramp = read_wrdata(path("calib_ramp.dat"))
+    time, fast, reference = column(ramp, "time"), column(ramp, "v(fast)"), column(ramp, "v(vref)")
+    start, charge = deposit(time, column(ramp, "i(vqsense)"))
     _, amplitude, _ = pulse(time, fast, start, 2e-6)
     present(amplitude, charge)
     volts_per_fc = amplitude / (charge * 1e15)
-    done = first_crossing(time, column(data, "v(done)"), vdd / 2, True, 0.0)
-    if not spans[0][1] < done < spans[1][0]:
-        raise MeasureError("calibration did not finish between the two ramps")
-    # Against vref, the zero of the programmed threshold and the level the search compares
-    # fast with, so the fast shaper's own offset counts before the trim and not after it.
-    reference = column(data, "v(vref)")
-    offsets = [trip_point(time, threshold, output, a, b, vdd) - mean_over(time, reference, a, b) for a, b in spans]
+
+    # Trip points against vref, the zero of the programmed threshold and the level the search
+    # compares fast with, so the fast shaper's own offset counts before the trim and not after it.
+    before = time < start - 1e-6
+    residual, _, _ = swept_trip_point(time[before], column(ramp, "v(vth)")[before], column(ramp, "v(hit)")[before], vdd)
+    residual -= mean_over(time, reference, time[0], start)
+    static = {}
+    for name in ("raw", "residual"):
+        sweep = read_wrdata(path(f"calib_dc_{name}.dat"))
+        static[name] = static_trip_point(column(sweep, "v(vth)"), column(sweep, "v(disc)"), vdd) - float(np.mean(column(sweep, "v(vref)")))
+
+    search = read_wrdata(path("calib_search.dat"))
+    search_time = column(search, "time")
+    first_crossing(search_time, column(search, "v(done)"), vdd / 2, True, 0.0)
+
+    steps = [pulse_step(read_wrdata(path(f"calib_step{index}.dat")), vdd) for index in range(1, BISECTION_STEPS + 1)]
+    threshold = fifty_percent([(step_charge, fired) for step_charge, fired, _ in steps]) * 1e15
+    programmed = float(np.mean([level for _, _, level in steps])) / volts_per_fc
+
+    noise = read_raw(path("calib_noise.raw"))
+    if len(noise.get("v(onoise_total)", ())) != 1:
+        raise MeasureError("calib_noise.raw: no single onoise_total")
+    fast_noise = float(noise["v(onoise_total)"][0])
     return {
-        "raw_fc": offsets[0] / volts_per_fc,
-        "residual_fc": offsets[1] / volts_per_fc,
-        "raw_mv": offsets[0] * 1e3,
-        "residual_mv": offsets[1] * 1e3,
-        "trim_code": code(data, vdd, start),
+        "raw_fc": static["raw"] / volts_per_fc,
+        "residual_fc": residual / volts_per_fc,
+        "raw_mv": static["raw"] * 1e3,
+        "residual_mv": residual * 1e3,
+        "residual_dc_mv": static["residual"] * 1e3,
+        "trim_code": code(search, vdd, search_time[-1]),
         "fast_gain_mv_fc": volts_per_fc * 1e3,
-        "fast_offset_mv": (mean_over(time, fast, *spans[1]) - mean_over(time, reference, *spans[1])) * 1e3,
+        "fast_offset_mv": (mean_over(time, fast, start - 1e-6, start) - mean_over(time, reference, start - 1e-6, start)) * 1e3,
+        "fast_noise_mv": fast_noise * 1e3,
+        "noise_fc": fast_noise / volts_per_fc,
+        "programmed_fc": programmed,
+        "threshold_fc": threshold,
+        "threshold_error_fc": threshold - programmed,
     }
 
 

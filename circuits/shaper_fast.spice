@@ -28,8 +28,8 @@ Xr1_1 r1_0 sum vss sky130_fd_pr__res_high_po_0p35 l=9.6
 * integrator feedback
 * C2 0.86 pF is the smallest plate the 20 um rule allows, bottom plate on the driven side
 Xc2 sum fb sky130_fd_pr__cap_mim_m3_1 w=20.55 l=20.55
-* R2 is 26 units (13 R1), short of R1 C1 / C2 because the OTA's own delay already adds to the peaking;
-* the gain makes up for the 150 fF Cf
+* R2 is 21 units (10.5 R1), short of R1 C1 / C2 because the OTA's own delay and the preamplifier's
+* rise already add to the peaking
 Xr2_0 fb r2_0 vss sky130_fd_pr__res_high_po_0p35 l=9.6
 Xr2_1 r2_0 r2_1 vss sky130_fd_pr__res_high_po_0p35 l=9.6
 Xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=9.6
@@ -50,12 +50,7 @@ Xr2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po_0p35 l=9.6
 Xr2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po_0p35 l=9.6
 Xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po_0p35 l=9.6
 Xr2_19 r2_18 r2_19 vss sky130_fd_pr__res_high_po_0p35 l=9.6
-Xr2_20 r2_19 r2_20 vss sky130_fd_pr__res_high_po_0p35 l=9.6
-Xr2_21 r2_20 r2_21 vss sky130_fd_pr__res_high_po_0p35 l=9.6
-Xr2_22 r2_21 r2_22 vss sky130_fd_pr__res_high_po_0p35 l=9.6
-Xr2_23 r2_22 r2_23 vss sky130_fd_pr__res_high_po_0p35 l=9.6
-Xr2_24 r2_23 r2_24 vss sky130_fd_pr__res_high_po_0p35 l=9.6
-Xr2_25 r2_24 sum vss sky130_fd_pr__res_high_po_0p35 l=9.6
+Xr2_20 r2_19 sum vss sky130_fd_pr__res_high_po_0p35 l=9.6
 
 * estimated wire loads
 Cw_sum sum vss 20f

@@ -280,41 +280,190 @@ def test_baseline_with_a_deposit_missing_fails(tmp_path):
         measure.baseline(str(tmp_path), VDD)
 
 
-def calib_waveforms(raw_mv, residual_mv, fast_offset_mv, vref=0.65):
-    """The calib bench's ramps, with trip points set against vref and a fast baseline off it."""
-    time = grid(88e-6, 10e-9, 80e-6)
+def lagging(time, values, delay):
+    """A comparator output that follows its decision after a fixed delay."""
+    return np.interp(time - delay, time, values, left=values[0])
+
+
+def threshold_sweep(trip, hysteresis=0.0):
+    """A DC sweep of vth against a comparator that trips at trip (plus a hysteresis on the way up)."""
+    threshold = np.arange(0.635, 0.665, 20e-6)
+    return threshold, np.where(threshold < trip + hysteresis, VDD, 0.0)
+
+
+def calib_ramp(residual_mv, fast_gain=21.0, vref=0.65, delay=100e-9, hysteresis_mv=0.5):
+    """The calib bench's ramp up and down, the programmed level, then a 59.54 keV deposit at 17 us."""
+    time = grid(20e-6, 5e-9, 17e-6)
+    threshold = np.interp(time, [0, 1e-6, 7e-6, 13e-6, 14e-6, 14.1e-6], [0.635, 0.635, 0.665, 0.635, 0.635, 0.68])
+    trip = vref + residual_mv * 1e-3
+    # The output falls when vth passes trip + h rising and rises when it passes trip - h falling.
+    rising = np.gradient(threshold, time) >= 0
+    decided = np.where(threshold < trip + np.where(rising, 1, -1) * hysteresis_mv * 1e-3, VDD, 0.0)
     charge = 2.635e-15
-    threshold = np.interp(time, [0, 3e-6, 23e-6, 56e-6, 76e-6], [0.62, 0.62, 0.68, 0.62, 0.68])
-    trip = vref + np.where(time < 40e-6, raw_mv, residual_mv) * 1e-3
-    columns = {"time": time}
-    columns["v(fast)"] = vref + fast_offset_mv * 1e-3 + cr_rc(time, 80e-6, 0.3e-6, 30e-3 * charge * 1e15)
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    columns["v(fast)"] = vref + 1e-3 + cr_rc(time, 17e-6, 0.3e-6, fast_gain * 1e-3 * charge * 1e15)
     columns["v(vref)"] = np.full_like(time, vref)
     columns["v(vth)"] = threshold
-    columns["v(hit)"] = np.where(threshold < trip, VDD, 0.0)
-    columns["v(done)"] = np.where(time > 40e-6, VDD, 0.0)
-    for bit, level in enumerate((0, 1, 1, 1, 0)):  # code 14
-        columns[f"v(l_trim{bit})"] = np.full_like(time, level * VDD)
-    columns["i(vqsense)"] = current_pulse(time, 80e-6, charge)
+    columns["v(hit)"] = lagging(time, decided, delay)
+    columns["i(vqsense)"] = current_pulse(time, 17e-6, charge)
     return columns
 
 
-@pytest.mark.parametrize("raw_mv, residual_mv", [(3.0, 0.4), (-3.0, -0.4)])
-def test_calib_offsets_are_taken_against_vref(tmp_path, raw_mv, residual_mv):
-    write(tmp_path / "calib.dat", calib_waveforms(raw_mv, residual_mv, fast_offset_mv=2.0))
+def calib_step(charge, fired, programmed=0.030, vref=0.65):
+    time = grid(3e-6, 5e-9, 1e-6)
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(fast)": np.full_like(time, vref)}
+    columns["v(vref)"] = np.full_like(time, vref)
+    columns["v(vth)"] = np.full_like(time, vref + programmed)
+    columns["v(hit)"] = np.where((time > 1.3e-6) & (time < 1.5e-6) & fired, VDD, 0.0)
+    columns["i(vqsense)"] = current_pulse(time, 1e-6, charge)
+    return columns
+
+
+def write_calib(folder, raw_mv=2.0, residual_mv=-0.3, steps=None, code_bits=(0, 1, 1, 1, 0)):
+    """Every file of a calib run: search to code 14, two DC sweeps, the ramp run, six steps, the noise."""
+    time = np.arange(0, 34e-6, 10e-9)
+    search = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(done)": np.where(time > 31e-6, VDD, 0.0)}
+    for bit, level in enumerate(code_bits):
+        search[f"v(l_trim{bit})"] = np.full_like(time, level * VDD)
+    write(folder / "calib_search.dat", search)
+    for name, trip_mv in (("raw", raw_mv), ("residual", residual_mv)):
+        threshold, output = threshold_sweep(0.65 + trip_mv * 1e-3)
+        write(folder / f"calib_dc_{name}.dat", {"v-sweep": threshold, "v(vdd)": np.full_like(threshold, VDD),
+                                                 "v(vth)": threshold, "v(vref)": np.full_like(threshold, 0.65),
+                                                 "v(fast)": np.full_like(threshold, 0.651), "v(disc)": output})
+    write(folder / "calib_ramp.dat", calib_ramp(residual_mv))
+    for index, (charge, fired) in enumerate(steps or BISECTION, 1):
+        write(folder / f"calib_step{index}.dat", calib_step(charge, fired))
+    (folder / "calib_noise.raw").write_text(raw_text(["v(onoise_total)"], [[1.05e-3]]))
+
+
+# a bisection from 0.714 to 2.143 fC around 30 mV at 21 mV/fC, whose pulses fire from 1.50 fC
+BISECTION = [(1.4286e-15, False), (1.7857e-15, True), (1.6071e-15, True),
+             (1.5179e-15, True), (1.4732e-15, False), (1.4955e-15, False)]
+
+
+def test_ramp_up_and_down_cancels_delay_and_hysteresis():
+    columns = calib_ramp(residual_mv=-0.4, delay=200e-9, hysteresis_mv=0.8)
+    keep = columns["time"] < 16e-6
+    middle, up, down = measure.swept_trip_point(columns["time"][keep], columns["v(vth)"][keep], columns["v(hit)"][keep], VDD)
+    # 5 mV/us for 200 ns and 0.8 mV of hysteresis move each reading 1.8 mV, in opposite directions
+    assert up == pytest.approx(0.6496 + 1.8e-3, abs=0.05e-3)
+    assert down == pytest.approx(0.6496 - 1.8e-3, abs=0.05e-3)
+    assert middle == pytest.approx(0.6496, abs=0.02e-3)
+
+
+def test_trip_point_on_a_falling_ramp():
+    time = np.linspace(0, 20e-6, 20001)
+    threshold = 0.68 - 3000 * time
+    output = np.where(threshold < 0.6573, VDD, 0.0)
+    assert measure.trip_point(time, threshold, output, 0, 20e-6, VDD) == pytest.approx(0.6573, abs=1e-5)
+
+
+def test_swept_trip_point_needs_both_ramps():
+    time = np.linspace(0, 20e-6, 20001)
+    threshold = 0.62 + 3000 * time
+    with pytest.raises(measure.MeasureError):
+        measure.swept_trip_point(time, threshold, np.where(threshold < 0.65, VDD, 0.0), VDD)
+
+
+def test_static_trip_point_interpolates_between_sweep_points():
+    threshold = np.array([0.648, 0.649, 0.650, 0.651])
+    output = np.array([VDD, VDD, 0.0, 0.0])
+    assert measure.static_trip_point(threshold, output, VDD) == pytest.approx(0.6495, abs=1e-9)
+    threshold, output = threshold_sweep(0.6523)
+    assert measure.static_trip_point(threshold, output, VDD) == pytest.approx(0.6523, abs=20e-6)
+
+
+@pytest.mark.parametrize("output", [
+    [VDD, 0.0, VDD, 0.0, 0.0],  # chatter: three crossings
+    [0.0, 0.0, VDD, VDD, VDD],  # rising, the wrong way
+    [VDD] * 5,                  # never trips
+])
+def test_static_trip_point_refuses_a_sweep_without_one_clean_fall(output):
+    with pytest.raises(measure.MeasureError):
+        measure.static_trip_point(np.linspace(0.64, 0.66, 5), np.array(output), VDD)
+
+
+def test_static_trip_point_refuses_a_falling_axis():
+    with pytest.raises(measure.MeasureError):
+        measure.static_trip_point(np.linspace(0.66, 0.64, 5), np.array([VDD, VDD, 0.0, 0.0, 0.0]), VDD)
+
+
+@pytest.mark.parametrize("order", [range(6), reversed(range(6)), [3, 0, 5, 1, 4, 2]])
+def test_fifty_percent_lies_between_the_last_miss_and_the_first_hit_in_any_order(order):
+    steps = [BISECTION[index] for index in order]
+    assert measure.fifty_percent(steps) == pytest.approx((1.4955e-15 + 1.5179e-15) / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [
+    [(1.0e-15, True), (1.2e-15, True)],                     # never missed
+    [(1.0e-15, False), (1.2e-15, False)],                   # never fired
+    [(1.0e-15, True), (1.2e-15, False), (1.4e-15, True)],   # a heavier deposit missed
+])
+def test_fifty_percent_refuses_a_bisection_without_a_bracket(steps):
+    with pytest.raises(measure.MeasureError):
+        measure.fifty_percent(steps)
+
+
+def test_pulse_step_reads_charge_outcome_and_programmed_threshold():
+    charge, fired, programmed = measure.pulse_step(calib_step(1.5e-15, True), VDD)
+    assert charge == pytest.approx(1.5e-15, rel=2e-2)
+    assert fired
+    assert programmed == pytest.approx(0.030, abs=1e-9)
+    assert not measure.pulse_step(calib_step(1.5e-15, False), VDD)[1]
+
+
+def test_pulse_step_refuses_a_hit_before_the_deposit_and_two_hits():
+    early = calib_step(1.5e-15, True)
+    early["v(hit)"] = np.where(early["time"] < 0.5e-6, VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_step(early, VDD)
+    twice = calib_step(1.5e-15, True)
+    twice["v(hit)"] = twice["v(hit)"] + np.where((twice["time"] > 2e-6) & (twice["time"] < 2.2e-6), VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_step(twice, VDD)
+
+
+@pytest.mark.parametrize("raw_mv, residual_mv", [(2.0, -0.3), (-2.0, 0.3)])
+def test_calib_figures(tmp_path, raw_mv, residual_mv):
+    write_calib(tmp_path, raw_mv, residual_mv)
     figures = measure.calib(str(tmp_path), VDD)
-    assert figures["raw_mv"] == pytest.approx(raw_mv, abs=0.02)
-    assert figures["residual_mv"] == pytest.approx(residual_mv, abs=0.02)
-    assert figures["fast_gain_mv_fc"] == pytest.approx(30.0, rel=1e-2)
-    assert figures["raw_fc"] == pytest.approx(raw_mv / 30.0, rel=2e-2)
-    assert figures["residual_fc"] == pytest.approx(residual_mv / 30.0, rel=6e-2)
-    assert figures["fast_offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["fast_gain_mv_fc"] == pytest.approx(21.0, rel=1e-2)
+    assert figures["raw_mv"] == pytest.approx(raw_mv, abs=0.03)
+    assert figures["raw_fc"] == pytest.approx(raw_mv / 21.0, abs=2e-3)
+    assert figures["residual_dc_mv"] == pytest.approx(residual_mv, abs=0.03)
+    assert figures["residual_mv"] == pytest.approx(residual_mv, abs=0.03)
+    assert figures["residual_fc"] == pytest.approx(residual_mv / 21.0, abs=2e-3)
+    assert figures["fast_offset_mv"] == pytest.approx(1.0, abs=1e-3)
     assert figures["trim_code"] == 14
+    assert figures["fast_noise_mv"] == pytest.approx(1.05, rel=1e-6)
+    assert figures["noise_fc"] == pytest.approx(1.05 / 21.0, rel=1e-2)
+    assert figures["programmed_fc"] == pytest.approx(30.0 / 21.0, rel=1e-2)
+    assert figures["threshold_fc"] == pytest.approx(1.5067, rel=2e-2)
+    assert figures["threshold_error_fc"] == pytest.approx(figures["threshold_fc"] - figures["programmed_fc"], abs=1e-12)
+    assert figures["threshold_error_fc"] == pytest.approx(1.5067 - 30.0 / 21.0, abs=0.03)
 
 
 def test_calib_without_a_finished_search_fails(tmp_path):
-    columns = calib_waveforms(3.0, 0.4, fast_offset_mv=2.0)
+    write_calib(tmp_path)
+    columns = measure.read_wrdata(str(tmp_path / "calib_search.dat"))
     columns["v(done)"] = np.zeros_like(columns["time"])
-    write(tmp_path / "calib.dat", columns)
+    write(tmp_path / "calib_search.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.calib(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("missing", ["calib_step6.dat", "calib_dc_raw.dat", "calib_noise.raw", "calib_ramp.dat"])
+def test_calib_with_a_file_missing_fails(tmp_path, missing):
+    write_calib(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.calib(str(tmp_path), VDD)
+
+
+def test_calib_with_a_garbled_noise_file_fails(tmp_path):
+    write_calib(tmp_path)
+    (tmp_path / "calib_noise.raw").write_text(raw_text(["v(onoise_total)"], [[1e-3]]).replace("1.000000e-03", "1.0e-0x"))
     with pytest.raises(measure.MeasureError):
         measure.calib(str(tmp_path), VDD)
 
