@@ -29,8 +29,13 @@ eamp amp amp_level qnode 0 1
 
 * Devices are silent in transient, so a seeded random current into the Cf copy stands in for
 * the channel's noise during the search. The control block sets its sigma, and holds it at zero
-* with a long step afterwards, so that it sets no time points.
-inoise 0 qnode dc 0 ac 1 trrandom(2 1 0 0 0)
+* with a long step afterwards, so that it sets no time points. The current is copied from a
+* random voltage smoothed over 5 ns, because a random current source gave steps correlated over
+* several holds here, and unsmoothed steps stopped two runs in ten on a too small time step.
+vnoise noise_raw 0 dc 0 ac 1 trrandom(2 1 0 0 0)
+rnoise noise_raw noise_src 1k
+cnoise noise_src 0 5p
+gnoise 0 qnode noise_src 0 1n
 
 * follower copy and its sink
 xfollower vdd amp out out sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -119,7 +124,7 @@ set wr_vecnames
 load calib_noise.raw
 set fast_noise = "$&onoise_total"
 
-* power gain from the injected current to the fast output
+* power gain from the noise source to the fast output
 ac dec 40 100 200Meg
 let gain2 = mag(v(fast))^2
 let f = real(frequency)
@@ -131,8 +136,8 @@ let band = mean((f[1,points-1] - f[0,points-2]) * (gain2[1,points-1] + gain2[0,p
 let sigma = $fast_noise / sqrt(2 * 50n * band)
 set sigma = "$&sigma"
 
-* search with noise, from 2.5 us
-alter @inoise[trrandom] = [ 2 50n 2.5u $sigma 0 ]
+* search with noise; its steps start off the clock edges, which made the solver stall where they met
+alter @vnoise[trrandom] = [ 2 50n 2.51u $sigma 0 ]
 save v(vdd) v(vref) v(vth) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0)
 tran 5n 34u 0 20n
 wrdata calib_search.dat v(vdd) v(done) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0)
@@ -156,7 +161,7 @@ set high = "$&high"
 set level = "$&level"
 
 * noise off, no second start, and the trim pads on the static sources at code 16
-alter @inoise[trrandom] = [ 2 1 0 0 0 ]
+alter @vnoise[trrandom] = [ 2 1 0 0 0 ]
 alter @vstart[pwl] = [ 0 0 1 0 ]
 alter rlogic4 = 1e12
 alter rlogic3 = 1e12

@@ -464,16 +464,14 @@ def static_trip_point(threshold, output, vdd):
 
 
 def pulse_step(data, vdd):
-    """Charge of one bisection step's deposit, whether hit fired after it, and vth - vref."""
+    """Charge of one bisection step's deposit, the hits after it, and vth - vref."""
     time, hit = column(data, "time"), column(data, "v(hit)")
     start, charge = deposit(time, column(data, "i(vqsense)"))
     if rising_edges(time[time < start], hit[time < start], 0.3 * vdd, 0.7 * vdd) or hit[0] > 0.3 * vdd:
         raise MeasureError(f"hit is high before the deposit at {start:g} s")
-    fired = rising_edges(time, hit, 0.3 * vdd, 0.7 * vdd, after=start)
-    if fired > 1:
-        raise MeasureError(f"{fired} hits for one deposit")
+    hits = rising_edges(time, hit, 0.3 * vdd, 0.7 * vdd, after=start)
     programmed = mean_over(time, column(data, "v(vth)") - column(data, "v(vref)"), time[0], start)
-    return charge, bool(fired), programmed
+    return charge, hits, programmed
 
 
 def fifty_percent(steps):
@@ -513,8 +511,9 @@ def calib(folder, vdd):
     search_time = column(search, "time")
     first_crossing(search_time, column(search, "v(done)"), vdd / 2, True, 0.0)
 
+    # A deposit that fires twice counts as fired; such steps are counted as a figure of their own.
     steps = [pulse_step(read_wrdata(path(f"calib_step{index}.dat")), vdd) for index in range(1, BISECTION_STEPS + 1)]
-    threshold = fifty_percent([(step_charge, fired) for step_charge, fired, _ in steps]) * 1e15
+    threshold = fifty_percent([(step_charge, hits > 0) for step_charge, hits, _ in steps]) * 1e15
     programmed = float(np.mean([level for _, _, level in steps])) / volts_per_fc
 
     noise = read_raw(path("calib_noise.raw"))
@@ -535,6 +534,7 @@ def calib(folder, vdd):
         "programmed_fc": programmed,
         "threshold_fc": threshold,
         "threshold_error_fc": threshold - programmed,
+        "double_hit_steps": sum(1 for _, hits, _ in steps if hits > 1),
     }
 
 

@@ -405,23 +405,25 @@ def test_fifty_percent_refuses_a_bisection_without_a_bracket(steps):
         measure.fifty_percent(steps)
 
 
-def test_pulse_step_reads_charge_outcome_and_programmed_threshold():
-    charge, fired, programmed = measure.pulse_step(calib_step(1.5e-15, True), VDD)
+def test_pulse_step_reads_charge_hits_and_programmed_threshold():
+    charge, hits, programmed = measure.pulse_step(calib_step(1.5e-15, True), VDD)
     assert charge == pytest.approx(1.5e-15, rel=2e-2)
-    assert fired
+    assert hits == 1
     assert programmed == pytest.approx(0.030, abs=1e-9)
-    assert not measure.pulse_step(calib_step(1.5e-15, False), VDD)[1]
+    assert measure.pulse_step(calib_step(1.5e-15, False), VDD)[1] == 0
 
 
-def test_pulse_step_refuses_a_hit_before_the_deposit_and_two_hits():
+def test_pulse_step_counts_a_second_hit():
+    twice = calib_step(1.5e-15, True)
+    twice["v(hit)"] = twice["v(hit)"] + np.where((twice["time"] > 2e-6) & (twice["time"] < 2.2e-6), VDD, 0.0)
+    assert measure.pulse_step(twice, VDD)[1] == 2
+
+
+def test_pulse_step_refuses_a_hit_before_the_deposit():
     early = calib_step(1.5e-15, True)
     early["v(hit)"] = np.where(early["time"] < 0.5e-6, VDD, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.pulse_step(early, VDD)
-    twice = calib_step(1.5e-15, True)
-    twice["v(hit)"] = twice["v(hit)"] + np.where((twice["time"] > 2e-6) & (twice["time"] < 2.2e-6), VDD, 0.0)
-    with pytest.raises(measure.MeasureError):
-        measure.pulse_step(twice, VDD)
 
 
 @pytest.mark.parametrize("raw_mv, residual_mv", [(2.0, -0.3), (-2.0, 0.3)])
@@ -442,6 +444,7 @@ def test_calib_figures(tmp_path, raw_mv, residual_mv):
     assert figures["threshold_fc"] == pytest.approx(1.5067, rel=2e-2)
     assert figures["threshold_error_fc"] == pytest.approx(figures["threshold_fc"] - figures["programmed_fc"], abs=1e-12)
     assert figures["threshold_error_fc"] == pytest.approx(1.5067 - 30.0 / 21.0, abs=0.03)
+    assert figures["double_hit_steps"] == 0
 
 
 def test_calib_without_a_finished_search_fails(tmp_path):
