@@ -20,13 +20,14 @@ Xdac_ref6 dacbias dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 
 Xdac_ref7 dacbias dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold mux
-* minimum switches, they only charge the pair's gate
+* The switches drive thr and its 4 pF (below), so they are lvt and ten times the minimum width;
+* minimum ones lagged a ramp of vth by 1.4 us at ss_cold.
 Xcal_inv_n calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcal_inv_p calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xvth_n vth calb thr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xvth_p vth cal thr vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xvref_n vref cal thr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xvref_p vref calb thr vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xvth_n vth calb thr vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+Xvth_p vth cal thr vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+Xvref_n vref cal thr vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+Xvref_p vref calb thr vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * input stage
 * lvt NMOS pair because the threshold can sit at 0.6 V, where no PMOS pair fits at ss_cold
@@ -47,6 +48,10 @@ Xrl_thr0 vdd thrside_0 vss sky130_fd_pr__res_high_po_0p35 l=40
 Xrl_thr1 thrside_0 thrside_1 vss sky130_fd_pr__res_high_po_0p35 l=40
 Xrl_thr2 thrside_1 thrside_2 vss sky130_fd_pr__res_high_po_0p35 l=40
 Xrl_thr3 thrside_2 thrside vss sky130_fd_pr__res_high_po_0p35 l=40
+
+* thr hangs on the mux's minimum switches, so a pulse on inp moved it through the pair's
+* capacitance by up to 4 mV at ss_cold and held back the decision. About 4 pF holds it.
+Xcthr thr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * comparator stage, 4 uA
 * thrside rises with inp, so it drives the mirror's diode side
