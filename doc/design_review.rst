@@ -287,7 +287,7 @@ Review of the signed-off channel
 
 The signed-off channel was then read with its operating points saved (loop gain from the Tian
 probe, V_DS against V_DSAT for every device, the baseline bench's tail, the layout's extraction,
-the README's commands in a fresh clone). E1 to E10 are those findings. E4 and E8 to E10 are not
+the README's commands in a fresh clone). E1 to E10 are those findings. E8 to E10 are not
 covered by this landing.
 
 .. list-table::
@@ -325,11 +325,18 @@ covered by this landing.
        ``slow_undershoot_*``, ``slow_pileup_*`` and ``slow_linearity_*`` at both leakages, all
        listed in ``signoff/pending``; ``slow_baseline_shift`` met.
    * - E4
-     - Pulses a few mV above the trimmed trip point do not fire; the ramp misreads trip points.
+     - Pulses 1.8 to 2.6 mV above the trimmed trip point do not fire; the calibration bench's
+       rising ramp reads trip points up to 3.4 mV off; the trim shows no benefit at tt.
      - blocking (threshold)
-     - Not covered yet.
-     - None yet. The wider pair of E2 slows the comparator further, so the fast gain was raised
-       to keep a power-up deposit firing at ss_cold (design notes).
+     - Resistor-loaded input stage ahead of a comparator stage, so that a 0.3 us pulse fires at
+       0.5 mV of overdrive; ``thr`` held by 4 pF behind wider mux switches. Raw trip point from a
+       .dc sweep, residual from a ramp up and down. The search's injected noise copied from a
+       random voltage, since the random current source gave correlated steps. Fast shaper's R2
+       at 21 units to keep its peak at 0.31 us without the old comparator's kick.
+     - ``calib`` bench: row ``pulse_threshold`` (bisection of the deposit's charge after the
+       calibration, within 0.3 fC of (vth - vref) over the fast gain, 10 samples a corner); ramp
+       against .dc trip point within 0.08 mV at every corner (design notes, Discriminator speed
+       and the pulse threshold); rows ``residual_offset`` and ``fast_peaking``.
    * - E5
      - Rf makes 3.3 times the leakage's noise and the sinks 16%; ENC 166.7 e- at tt.
      - margin

@@ -441,3 +441,123 @@ measurement here can say how much, and the benches simulate the extraction as it
 gain at tt is 24.7 mV/fC on the schematic (`channel` with `--schematic`) and 23.3 mV/fC in the
 sign-off run of 076e479 with the core extracted, 5.6% lower, as Q/Cf predicts for the added
 coupling.
+
+## Discriminator speed and the pulse threshold
+
+The review of the signed-off channel (Design review, E4) found that a fast pulse a few mV above
+the trimmed trip point did not fire, and that the calibration bench's single rising ramp
+misread the trip point by up to 3.4 mV. We rebuilt the comparator's front and the calibration
+bench, and the bench now also measures the threshold that a user sees.
+
+### Comparator
+
+The discriminator now has three stages and a stiffer threshold node.
+
+| stage | devices | current | role |
+|---|---|---|---|
+| input stage | lvt pair 96/1, about 180 kohm of high-po poly a side | 4 uA | gain near 10, swing of a few hundred mV; the trim DAC and the half-LSB unit sink from its two loads |
+| comparator stage | standard-V_T pair 8/1, lvt mirror 4/4 | 4 uA | turns the input stage's difference into a rail-to-rail swing |
+| second stage and inverter | as before | 2.7 uA | drive `out` |
+| threshold mux | lvt switches 4.2/0.15 and 8.4/0.35, 4 pF MIM on `thr` | | picks vth or vref (during `cal`) |
+
+The DAC units sink from the input stage's loads exactly as they sank from the old mirror's two
+sides, so the code's sign, its zero at 16 and the half-LSB step during `cal` are unchanged. The
+96/1 pair has a little more gm than the 96/2 one, so the LSB is now 0.65, 0.88 and 1.10 mV at
+ss_cold, tt and ff_hot (block deck, DC, nominal). The discriminator draws 16 to 17 uA with its
+bias, and the channel 0.505 mW at tt (`channel`, against 0.498 mW before).
+
+The old first stage had a mirror load. At rest, 30 mV below threshold, its output sat near the
+tail with the threshold-side device in triode (23 mV of V_DS at tt), so a pulse had to lift it
+by about 1 V with gm times a few mV of overdrive. A fast pulse stays within 2 mV of its crest for
+only about 0.2 us, which was too short. The resistor loads keep the input stage out of that state,
+and the comparator stage then sees ten times the overdrive.
+
+Three further failures came up on the way to the final sizes.
+
+1. With an lvt pair in the comparator stage, its inputs sit near vdd and the pair had 93 mV above
+   saturation at ss_cold with vref at 0.67 V (`headroom`). A standard-V_T pair leaves more V_DS.
+   The discriminator's least margin is now 147 mV at ss_cold (input stage tail), 206 mV at tt and
+   260 mV at ff_hot.
+2. The old comparator kicked `fast` when it fired, and that kick made the first crest of the
+   fast pulse's flat top (0.275 us at tt). Without it the pulse peaked at 0.336 us at tt
+   (`channel`), outside 0.27 to 0.33 us. The 96/2 pair, no longer held off by a partner in
+   triode, also loaded `fast` with 0.66 pF instead of 0.26 pF at rest. The pair is now 96/1
+   (0.37 pF) and the fast shaper's R2 is 21 units instead of 26, which gives 0.308 us and
+   18.45 mV/fC at tt. The fast gain is now 16.9 to 17.3 mV/fC at ss_cold, 18.2 to 18.6 at tt and
+   19.1 to 19.5 at ff_hot (`calib`, over the mismatch samples).
+3. `thr` hung on the mux's minimum switches, so a pulse on `inp` lifted it through the pair's
+   capacitance by 2.7 to 4 mV at ss_cold and held back the decision. The pulse threshold then
+   missed the programmed one by up to 0.286 fC at ss_cold, and pulses near it fired two or three
+   times. 1 pF on `thr` gave 0.264 fC. 4 pF behind the minimum switches gave 0.123 fC, but `thr`
+   then lagged a ramp of vth by 1.4 us and the ramp and DC readings parted by 0.29 mV. Switches
+   ten times wider bring both back (table below).
+
+The block figures below come from scratch decks of the discriminator alone at nominal (no
+mismatch), schematic, with a 0.3 us CR-RC pulse through 2 kohm starting 28 mV below vth. They
+give the smallest crest above the static trip point at which the output rises.
+
+| | tt | ss_cold |
+|---|---|---|
+| old comparator | 4 mV | none up to 8 mV |
+| new comparator | 0.5 mV | 0.5 mV |
+
+### Calibration bench
+
+The `calib` bench drives the fast chain alone. A copy of Cf (the kit's MIM with the 8.5 fF of
+coupling that the extraction adds) takes the deposit, and a source copies its voltage onto the
+gate of a copy of the output follower, whose sink is mirrored as in `pbias`. The slow shaper
+loads `out`, and the fast shaper, the discriminator and the logic with its standard cells follow
+as in the channel. The whole channel is simulated once per run in a short noise deck, because in
+a transient it costs three times the fast chain's time. That is why the bench is a command
+(`benches/calib.py`) that runs two plain decks with the corner's header.
+
+| step | analysis | figures |
+|---|---|---|
+| noise | .noise of the whole channel at `fast` | `fast_noise_mv`, and `noise_fc` with the fast gain |
+| search | transient with the injected noise, 34 us | `trim_code` |
+| raw trip point | .dc of vth at code 16, held on static sources | `raw_mv`, `raw_fc` |
+| residual trip point | .dc of vth at the code found; a ramp of vth 15 mV either side of vref at 5 mV/us, up and then down, averaged | `residual_dc_mv`; `residual_mv`, `residual_fc` |
+| gain | one 59.54 keV deposit | `fast_gain_mv_fc`, `fast_offset_mv` |
+| pulse threshold | six transients of 3 us with vth 30 mV above vref, bisecting the deposit's charge from 0.5 to 1.5 times the programmed one | `programmed_fc`, `threshold_fc`, `threshold_error_fc`, `double_hit_steps` |
+
+After the search the noise is off, the logic rests in reset and the code it found is held on
+static sources. Each bisection step is its own transient from the operating point, so no tail of
+an earlier deposit reaches the next and no negative deposit is needed to balance it. We chose
+this over one transient driven by bench-side logic because the control language does the
+bisection in a few lines and every step starts from the same state. The programmed threshold is
+30 mV above vref, 1.5 to 1.8 fC at the corners' fast gains. That is where a user would put it to
+trigger on the 59.54 keV line (2.64 fC), 25 to 47 times the rms noise at the discriminator's input.
+
+The injected noise was a `trrandom` current source, as in the old bench. Here its steps came out
+correlated over several holds, and the fast output carried 1.9 to 2.1 mV rms at tt where 0.92 mV
+was intended. The search's seven votes then saw one slow excursion rather than seven draws, which
+is why the trim showed no benefit at tt in the review. With the same comparator, fixing the noise
+took the residual's sigma at tt from 0.066 to 0.029 fC against a raw sigma of 0.069 fC. The bench
+now copies a random voltage,
+smoothed over 5 ns, into a current with a VCCS. Its first steps start 10 ns off the clock edges,
+because steps that met the clock edges stopped two or three runs in ten on a time step too small.
+
+Every run of the sign-off tool below was made at commit 1c7aab2 with `signoff sim`, 10 mismatch
+samples a corner, with pbias, preamp and rfbias extracted and the other cells as schematics. The
+ramp reading and the DC trip point of the same netlist agree within 0.2 mV at every corner:
+
+| corner | largest difference over 10 samples | residual, ramp |
+|---|---|---|
+| tt | 0.029 mV | -0.54 to 0.94 mV |
+| ss_cold | 0.025 mV | -0.41 to 0.55 mV |
+| ff_hot | 0.077 mV | -1.22 to 0.97 mV |
+
+The row `pulse_threshold` holds `threshold_error_fc` within 0.3 fC on every sample at every corner.
+
+| corner | threshold error, worst | residual offset | raw offset, sigma | noise at the discriminator | programmed threshold |
+|---|---|---|---|---|---|
+| tt | 0.066 fC | -0.030 to 0.051 fC | 0.062 fC | 0.049 to 0.050 fC | 1.62 to 1.65 fC |
+| ss_cold | 0.042 fC | -0.024 to 0.032 fC | 0.065 fC | 0.037 to 0.038 fC | 1.73 to 1.77 fC |
+| ff_hot | 0.088 fC | -0.064 to 0.050 fC | 0.060 fC | 0.061 to 0.063 fC | 1.54 to 1.57 fC |
+
+No step fired twice in these runs (`double_hit_steps` 0). A run of the bench takes about
+30 s on its own (2 s for the noise deck and 26 s for the fast chain, tt, `--samples 0`), against
+55 s for the old whole-channel bench.
+
+The channel bench's noisy run still injects its noise with a `trrandom` current source at the
+detector, so its noise is probably not what .noise gives either. It was left as it is.
