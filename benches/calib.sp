@@ -1,5 +1,5 @@
 mastrel calib: trim search, trip points and the pulse threshold, on the fast chain
-* threshold programmed 30 mV above vref, about 1.4 fC at the fast gain
+* threshold programmed 30 mV above vref, about 1.6 fC at the fast gain at tt
 .param vprog=0.030
 .include logic.inc
 
@@ -15,15 +15,15 @@ cvref vref 0 10p
 
 * preamplifier stand-in
 * The deposit charges a copy of Cf, and a source copies that node onto the follower's gate, as
-* the preamplifier's loop holds amp at Q / Cf. 1 Gohm gives a 150 us decay, near Rf's at
-* 0.05 nA; any decay beyond 50 us moves the fast peak by less than 1%.
+* the preamplifier's loop holds amp at Q / Cf. 1 Gohm gives a decay of 160 us. Any decay beyond
+* 50 us moves the fast peak by less than 1%, so Rf's own value does not matter here.
 isig qnode qsense pulse(0 0 1 1n 1n 10n 1)
 vqsense qsense 0 0
 xcf_copy qnode 0 sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48
 * the coupling between in and fb that the extraction of preamp adds to Cf at tt
 ccf_coupling qnode 0 8.5f
 rdecay qnode 0 1G
-* The gate level only sets the follower's drop; its sink fixes the current.
+* The gate's level only sets where out sits, because the sink fixes the follower's current.
 vamp amp_level 0 {vdd - 0.5}
 eamp amp amp_level qnode 0 1
 

@@ -520,7 +520,7 @@ a transient it costs three times the fast chain's time. That is why the bench is
 | gain | one 59.54 keV deposit | `fast_gain_mv_fc`, `fast_offset_mv` |
 | pulse threshold | six transients of 3 us with vth 30 mV above vref, bisecting the deposit's charge from 0.5 to 1.5 times the programmed one | `programmed_fc`, `threshold_fc`, `threshold_error_fc`, `double_hit_steps` |
 
-After the search the noise is off, the logic rests in reset and the code it found is held on
+After the search the noise is off, the logic gets no second start, and the code it found is held on
 static sources. Each bisection step is its own transient from the operating point, so no tail of
 an earlier deposit reaches the next and no negative deposit is needed to balance it. We chose
 this over one transient driven by bench-side logic because the control language does the
