@@ -494,7 +494,8 @@ Three further failures came up on the way to the final sizes.
 
 The block figures below come from scratch decks of the discriminator alone at nominal (no
 mismatch), schematic, with a 0.3 us CR-RC pulse through 2 kohm starting 28 mV below vth. They
-give the smallest crest above the static trip point at which the output rises.
+give the smallest crest above the static trip point, out of 0.25, 0.5, 1, 1.5, 2, 3, 4, 5, 6 and
+8 mV, at which the output rises.
 
 | | tt | ss_cold |
 |---|---|---|
@@ -533,9 +534,9 @@ correlated over several holds, and the fast output carried 1.9 to 2.1 mV rms at 
 was intended. The search's seven votes then saw one slow excursion rather than seven draws, which
 is why the trim showed no benefit at tt in the review. With the same comparator, fixing the noise
 took the residual's sigma at tt from 0.066 to 0.029 fC against a raw sigma of 0.069 fC. The bench
-now copies a random voltage,
-smoothed over 5 ns, into a current with a VCCS. Its first steps start 10 ns off the clock edges,
-because steps that met the clock edges stopped two or three runs in ten on a time step too small.
+now copies a random voltage, smoothed over 5 ns, into a current with a VCCS. Its first steps start
+10 ns off the clock edges, because steps that met the clock edges stopped two or three runs in ten
+on a time step too small.
 
 Every run of the sign-off tool below was made at commit 1c7aab2 with `signoff sim`, 10 mismatch
 samples a corner, with pbias, preamp and rfbias extracted and the other cells as schematics. The
