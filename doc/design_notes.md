@@ -560,5 +560,9 @@ No step fired twice in these runs (`double_hit_steps` 0). A run of the bench tak
 30 s on its own (2 s for the noise deck and 26 s for the fast chain, tt, `--samples 0`), against
 55 s for the old whole-channel bench.
 
+At the same commit the `channel` bench gives one hit with noise at each of the three corners, and
+the `powerup`, `loop` and `headroom` benches meet their rows at every corner they were run at
+(powerup at all three, loop at tt, ss_cold and ff_hot, headroom at all three).
+
 The channel bench's noisy run still injects its noise with a `trrandom` current source at the
 detector, so its noise is probably not what .noise gives either. It was left as it is.
