@@ -653,5 +653,8 @@ At the same commit the `channel` bench gives one hit with noise at each of the t
 the `powerup`, `loop` and `headroom` benches meet their rows at every corner they were run at
 (powerup at all three, loop at tt, ss_cold and ff_hot, headroom at all three).
 
-The channel bench's noisy run still injects its noise with a `trrandom` current source at the
-detector, so its noise is probably not what .noise gives either. It was left as it is.
+The channel bench's noisy run injected its noise the same way, at the detector. In its run at tt
+(`signoff sim ... channel --corner tt`, extracted core) the fast output carried 1.77 mV rms
+between the search and the deposit, against about 0.9 mV from .noise. It now injects the noise
+as the calib bench does, and the same run gives 0.88 mV rms there, still one hit, and the same
+quiet figures (slow gain 23.35 mV/fC, fast gain 18.46 mV/fC, fast peak 0.308 us, 0.505 mW).
