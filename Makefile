@@ -117,8 +117,6 @@ sweep: check-sweep-cd draw venv
 			--out model/records/sweep_$$corner.csv \
 			--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 $$at, then model/records.py sweep)" || exit 1; \
 	done
-	$(PYTHON) model/records.py sweep build/signoff/model.sweep.tt --largest-pf 7 --out model/records/sweep.csv \
-		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=$(SWEEP_CD),$(AGREEMENT_CD) --at ileak=0.05n --at temp=27, then model/records.py sweep --largest-pf 7)"
 	-signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=7p --at ileak=$(SWEEP_ILEAK) --at temp=27 -j 2 --out build/signoff/model.leakage.tt
 	$(PYTHON) model/records.py leakage build/signoff/model.leakage.tt --expect $(SWEEP_ILEAK) --out model/records/leakage_tt.csv \
 		--command "make sweep (signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 --at cd=7p --at ileak=$(SWEEP_ILEAK) --at temp=27, then model/records.py leakage)"

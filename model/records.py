@@ -175,10 +175,9 @@ def expect_points(runs, name, expected):
         raise nm.ModelError(f"no model run at {name} = {', '.join(missing)}")
 
 
-def sweep(folder, record, command, largest_pf=None, expected=None):
-    expect_points(model_runs(folder), "cd", expected)
-    runs = [run for run in model_runs(folder)
-            if largest_pf is None or bench.farads(run["where"]["cd"]) * 1e12 <= largest_pf + 1e-9]
+def sweep(folder, record, command, expected=None):
+    runs = model_runs(folder)
+    expect_points(runs, "cd", expected)
     rows = sorted(((bench.farads(run["where"]["cd"]) * 1e12, run["figures"]) for run in runs), key=lambda row: row[0])
     if len(rows) < 2 or len({row[0] for row in rows}) != len(rows):
         raise nm.ModelError("the sweep needs at least two capacitances, each once")
@@ -254,7 +253,6 @@ def main():
     parser.add_argument("folder", help="signoff output folder of the model bench")
     parser.add_argument("--line", default=",".join(sorted(nm.LINES_EV)), help="lines with commas between them")
     parser.add_argument("--out", help="record to write, or the folder of the spectra")
-    parser.add_argument("--largest-pf", type=float, help="leave out capacitances above this from the sweep")
     parser.add_argument("--expect", help="the swept values, with commas between them, each of which must have a run")
     parser.add_argument("--events", type=int, default=200_000)
     parser.add_argument("--command", default=None, help="command named in the record's header")
@@ -271,7 +269,7 @@ def main():
             raise nm.ModelError(f"{arguments.record} needs --out")
         elif arguments.record == "sweep":
             expected = arguments.expect.split(",") if arguments.expect else None
-            sweep(arguments.folder, arguments.out, command, arguments.largest_pf, expected)
+            sweep(arguments.folder, arguments.out, command, expected)
         elif arguments.record == "leakage":
             leakage(arguments.folder, arguments.out, command, arguments.expect.split(",") if arguments.expect else None)
         else:

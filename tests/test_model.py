@@ -304,11 +304,6 @@ def test_sweep_record(tmp_path):
     assert lines[1].startswith("# tt, 1.8 V, 27 C, 0.05 nA;")
     assert "preamp extracted by Magic and shaper_slow schematic" in lines[1]
     assert lines[2:] == ["cd_pf,enc_transistor_e,enc_model_e,enc_error_pct", "1,104.0,100.0,3.85", "12,214.5,208.9,2.61"]
-    model_run(tmp_path, "c", cd="7p")
-    records.sweep(str(tmp_path), str(record), "make sweep", largest_pf=7)
-    assert record.read_text().splitlines()[-1] == "7,156.0,150.0,3.85"
-    with pytest.raises(nm.ModelError):
-        records.sweep(str(tmp_path), str(record), "make sweep", largest_pf=5)
 
 
 def test_leakage_record(tmp_path):

@@ -106,18 +106,22 @@ benches and the design notes, so a change there shows up at the next `make datas
 
 ## Noise model
 
-The model in `model/` gives the ENC from block runs made at the corner under test: every device's
-noise at `amp` at three detector capacitances, split into series and parallel spectra, the input
-capacitance, Rf and Cf from a small-signal run, and the weighting function of the follower and
-slow shaper. The `model` bench prints it beside the transistors' own .noise ENC from the same run,
-and the line width with the Fano spread (F = 0.115, 3.62 eV a pair). `model/README.md` has its
-terms and figures. The records too long for CI are make targets whose tables are committed in
-`model/records/`, each naming its command.
+The model in `model/` gives the ENC from a handful of scalars, each read from a block run at the
+corner under test and printed beside an operating-point estimate: the input device's white
+density e_n (against its gm) and 1/f coefficient, the parallel density i_n (against Rf's forward
+and reverse currents and the leakage), the input capacitance (against the input device's Cgg, Cf
+and the wiring), Rf and Cf, the slow shaper's transfer as the weighting function, and the
+follower's and shaper's own noise. Each term is one closed integral of its scalar against the
+weighting function. The `model` bench prints the model beside the transistors' ENC, measured by
+the same function that gives `noise.enc_e`, at 7 pF and at 12 pF, outside the capacitances that
+the parameters come from, and the line width with the Fano spread (F = 0.115, 3.62 eV a pair).
+`model/README.md` has its terms and figures. The records too long for CI are make targets whose
+tables are committed in `model/records/`, each naming its command.
 
 | target | gives |
 |---|---|
-| `make spectrum LINE=co57` | the 122.06 keV line and its FWHM from the model at tt (`LINE=am241` for 59.54 keV) |
-| `make sweep` | ENC from 1 to 7 pF, transistors and model, and both slopes per pF |
+| `make spectrum` | the 59.54 and 122.06 keV lines and their FWHM from the model at tt and 0 C (`LINE=co57` for one) |
+| `make sweep` | ENC from 1 to 7 pF and at 12 pF at each corner, and from 0.05 to 0.5 nA at tt, transistors and model |
 | `make linearity` | the slow gain from 10 to 150 keV at each corner, transistors |
 
 ## Calibration logic
@@ -158,7 +162,7 @@ scripts run in it too.
 
 `make noise CD=1p`, `make calib`, `make baseline` and `make loop` run the other benches at tt.
 `CD` is the detector capacitance from 1p to 7p, `SWEEP_CD` a list of them with commas between
-them, and `LINE` is `am241` or `co57`. A value outside these stops the target before any run.
+them, and `LINE` is `am241`, `co57` or both with a comma. A value outside these stops the target before any run.
 `make layout` runs every configuration in `signoff/` except `mastrel.toml` and the limits files,
 so a cell drawn later joins by adding its own. `make pictures` needs a Python with the KLayout
 module in `PYTHON_EXE` (by default `/opt/eda/bin/python3`).

@@ -46,7 +46,7 @@ The model bench runs at 7 pF (row `model_agreement` of the specification and row
 | Target | Writes | What it does |
 |---|---|---|
 | `make spectrum [LINE=co57]` | `build/model/spectrum_am241_0c.png`, `spectrum_co57_0c.png` | runs the bench at tt and 0 C, prints each line's FWHM from the model and from a seeded draw of 200,000 events |
-| `make sweep` | `model/records/sweep_<corner>.csv`, `sweep.csv`, `leakage_tt.csv` | ENC from 1 to 7 pF and at 12 pF at each corner, ENC from 0.05 to 0.5 nA at 7 pF and tt, transistors and model; `sweep.csv` is the tt record from 1 to 7 pF |
+| `make sweep` | `model/records/sweep_<corner>.csv`, `leakage_tt.csv` | ENC from 1 to 7 pF and at 12 pF at each corner, ENC from 0.05 to 0.5 nA at 7 pF and tt, transistors and model |
 | `make linearity` | `model/records/linearity_<corner>.csv` | slow amplitude of transistor deposits from 10 to 150 keV at each corner |
 
 Each record names the command that made it in its first line, and the corner, supply, temperature, leakage or capacitance and the cells' netlists in its second.
