@@ -2,18 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-
-# ngspice can exit 0 after a failed analysis, and a failed operating point silently becomes a
-# transient one, so the log is read as well
-FAILED = ("simulation(s) aborted", "Error", "doAnalyses:", "Timestep too small", "singular matrix", "Transient op")
-
 
 def inline(path, seen=()):
     """Lines of a deck with its relative includes read in, as signoff does for a plain deck."""
@@ -43,28 +37,14 @@ def compose(name, header, netlist, parameters):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, f"{name}.log")) as log:
-        text = log.read()
-    for mark in FAILED:
-        if mark in text:
-            raise measure.MeasureError(f"{name}: ngspice reports '{mark}', see {name}.log")
-    if done.returncode != 0:
-        raise measure.MeasureError(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
-
-
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         detector = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("cd", "ileak") if f"SIGNOFF_{name.upper()}" in os.environ}
-        simulate(folder, "calib_noise", compose("calib_noise.sp", header, netlist, detector))
-        simulate(folder, "calib", compose("calib.sp", header, netlist, {}))
+        measure.simulate(folder, "calib_noise", compose("calib_noise.sp", header, netlist, detector))
+        measure.simulate(folder, "calib", compose("calib.sp", header, netlist, {}))
         figures = measure.calib(folder, vdd)
     except (measure.MeasureError, KeyError, ValueError) as error:
         print(f"calib: {error}", file=sys.stderr)

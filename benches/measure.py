@@ -2,6 +2,7 @@
 
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -540,6 +541,26 @@ def calib(folder, vdd):
         "threshold_error_fc": threshold - programmed,
         "double_hit_steps": sum(1 for _, hits, _ in steps if hits > 1),
     }
+
+
+# ngspice can exit 0 after a failed analysis, and a failed operating point silently becomes a
+# transient one, so the log is read as well
+FAILED = ("simulation(s) aborted", "Error", "doAnalyses:", "Timestep too small", "singular matrix", "Transient op")
+
+
+def simulate(folder, name, text):
+    """Write NAME.sp into the folder, run ngspice on it, and fail on its exit status or its log."""
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, f"{name}.log")) as log:
+        text = log.read()
+    for mark in FAILED:
+        if mark in text:
+            raise MeasureError(f"{name}: ngspice reports '{mark}', see {name}.log")
+    if done.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
 
 
 def main(argv):

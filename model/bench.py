@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -101,20 +100,10 @@ def deck(title, body, control, header=None, netlist=None):
 
 
 def simulate(folder, name, text):
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, f"{name}.log")) as log:
-        text = log.read()
-    # ngspice can exit 0 after a failed analysis, and a failed operating point silently
-    # becomes a transient one, so its log is read as well
-    for mark in ("simulation(s) aborted", "Error", "doAnalyses:", "Timestep too small", "singular matrix",
-                 "Transient op"):
-        if mark in text:
-            raise nm.ModelError(f"{name}: ngspice reports '{mark}', see {name}.log")
-    if done.returncode != 0:
-        raise nm.ModelError(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
+    try:
+        measure.simulate(folder, name, text)
+    except MeasureError as error:
+        raise nm.ModelError(str(error)) from error
 
 
 # preamplifier block: transfer, device spectra at three detector capacitances, transistor ENC

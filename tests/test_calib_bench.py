@@ -47,6 +47,6 @@ def test_simulate_fails_on_an_error_in_the_log(tmp_path, monkeypatch):
         stdout.write("Error: no such vector fast\n")
         return Done()
 
-    monkeypatch.setattr(calib.subprocess, "run", fake_run)
+    monkeypatch.setattr(measure.subprocess, "run", fake_run)
     with pytest.raises(measure.MeasureError, match="Error"):
-        calib.simulate(str(tmp_path), "deck", "title\n.end\n")
+        measure.simulate(str(tmp_path), "deck", "title\n.end\n")
