@@ -161,6 +161,9 @@ class Run:
         config = read_config(os.path.join(config_dir, f"{self.name}.toml"))
         self.corners = {corner["name"]: corner for corner in config["corner"]}
         self.rows = {spec["name"]: Row(spec) for spec in config["spec"]}
+        # a deck's post script prints into post.log, a command bench into command.log
+        self.printed_logs = {bench["name"]: "command.log" if "command" in bench else "post.log"
+                             for bench in config["bench"]}
         self.extracted = set()
         for item in items:
             if item["name"] in self.rows:
@@ -1019,9 +1022,11 @@ def logic_rows(sources):
 
 def printed_figure(run, bench, row, figure):
     """A figure that a bench printed but no row holds, for each value's run folder, by corner."""
+    if bench not in run.printed_logs:
+        raise DatasheetError(f"no bench {bench} in the configuration {run.name}")
     found = {}
     for value in row.values:
-        path = os.path.join(bench_folder(run, bench, value), "post.log")
+        path = os.path.join(bench_folder(run, bench, value), run.printed_logs[bench])
         with open(need_file(path)) as handle:
             printed = dict(re.findall(r"^(\w+) = (\S+)$", handle.read(), re.MULTILINE))
         if figure not in printed:

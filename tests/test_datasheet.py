@@ -414,9 +414,9 @@ def test_pulse_rows_only_where_configured():
 def test_missing_threshold_print_fails(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(PULSE_RUN, folder)
-    log = folder / "spec" / "calib" / "ss_cold_cd_7p_ileak_0.05n_sample_2" / "post.log"
+    log = folder / "spec" / "calib" / "ss_cold_cd_7p_ileak_0.05n_sample_2" / "command.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("noise_fc")))
-    with pytest.raises(datasheet.DatasheetError, match="sample_2/post.log: no figure noise_fc"):
+    with pytest.raises(datasheet.DatasheetError, match="sample_2/command.log: no figure noise_fc"):
         datasheet.threshold_cells(load(str(folder), PULSE_CONFIG), [])
 
 
@@ -483,7 +483,7 @@ def synthetic_run(tmp_path):
         for sample in (1, 2):
             calib = folder / "spec" / "calib" / f"{corner}_cd_7p_ileak_0.05n_sample_{sample}"
             calib.mkdir(parents=True)
-            (calib / "post.log").write_text(f"raw_fc = {0.1 * sample}\nresidual_fc = 0.01\nprogrammed_fc = 1\n"
+            (calib / "command.log").write_text(f"raw_fc = {0.1 * sample}\nresidual_fc = 0.01\nprogrammed_fc = 1\n"
                                             "threshold_fc = 1.05\nthreshold_error_fc = 0.05\nnoise_fc = 0.05\n")
 
     # output noise of the input device and the leakage, whose powers add up to the total

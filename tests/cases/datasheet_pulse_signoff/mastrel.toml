@@ -5,6 +5,15 @@ include = "signoff/mastrel.limits.toml"
 name = "model"
 command = "python3 model/bench.py"
 
+[[bench]]
+name = "calib"
+command = "python3 benches/calib.py"
+
+[[bench]]
+name = "channel"
+deck = "benches/channel.sp"
+post = "python3 benches/measure.py channel"
+
 [[spec]]
 name = "model_enc"
 figure = "model.enc_model_e"
