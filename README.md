@@ -18,46 +18,49 @@ discriminator and the logic are schematics.
 
 <!-- results begin -->
 
-Figures from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), written by `make datasheet` at the tree's commit 076e479. They are figures of runs with pbias, preamp and rfbias extracted by Magic and the other cells as schematics unless a row says otherwise. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
+Figures from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), written by `make datasheet` at the tree's commit 1ffc92d. They are figures of runs with pbias, preamp and rfbias extracted by Magic and the other cells as schematics unless a row says otherwise. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
 
 | figure | tt | ss_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|
 | hits for one 59.54 keV deposit (with seeded noise) | 1 hits | 1 hits | 1 hits | 1 hits | met |
-| ENC, 7 pF, 0.05 nA | 155.7 e- | 130.9 e- | 184.9 e- | at most 250 e- | 26% (ff_hot) |
-| slow gain | 23.34 mV/fC | 20.91 mV/fC | 25.30 mV/fC | 15 to 30 mV/fC | 16% (ff_hot) |
+| ENC, 7 pF, 0.05 nA | 155.7 e- | 130.8 e- | 184.8 e- | at most 250 e- | 26% (ff_hot) |
+| slow gain | 23.35 mV/fC | 20.92 mV/fC | 25.30 mV/fC | 15 to 30 mV/fC | 16% (ff_hot) |
 | slow peaking time | 2.119 us | 2.441 us | 1.774 us | 1.5 to 2.5 us | 2.4% (ss_cold) |
-| slow baseline shift, 0.05 to 0.5 nA | 0.000594 mV | 4.57e-05 mV | 0.0458 mV | at most 50 mV | large |
-| residual offset after trim, 10 samples | -0.196 to 0.150 fC over all |  |  | +-0.3 fC | 35% (tt) |
-| raw offset before trim, 10 samples (stretch) | sigma 0.0753 to 0.0833 fC over the corners |  |  | printed |  |
+| slow baseline shift, 0.05 to 0.5 nA | 0.000594 mV | 4.32e-05 mV | 0.0458 mV | at most 50 mV | large |
+| residual offset after trim, 10 samples a corner | -0.0298 to 0.0510 fC | -0.0237 to 0.0324 fC | -0.0638 to 0.0501 fC | +-0.3 fC | 79% (ff_hot) |
+| raw offset before trim, 10 samples a corner (stretch) | -0.0296 to 0.146 fC, sigma 0.0623 fC | -0.0353 to 0.151 fC, sigma 0.0655 fC | -0.0304 to 0.141 fC, sigma 0.0604 fC | printed |  |
+| pulse threshold against the programmed one, 10 samples a corner | -0.0373 to 0.0655 fC | -0.0138 to 0.0416 fC | -0.0110 to 0.0882 fC | +-0.3 fC | 71% (ff_hot) |
 | preamplifier phase margin, 1 / 3 / 7 pF | 72 / 75 / 77 deg | 70 / 73 / 76 deg | 74 / 76 / 78 deg | at least 55 deg | 28% (ss_cold) |
-| slow / fast shaper phase margin | 92 / 91 deg | 92 / 81 deg | 93 / 95 deg | at least 55 deg | 67% (tt) / 48% (ss_cold) |
-| supply power at 1.8 V | 0.498 mW |  |  | at most 0.65 mW | 23% |
-| model ENC against transistor ENC (model) | 0.167 % | 0.479 % | 0.350 % | at most 15 % | large |
+| slow / fast shaper phase margin | 92 / 90 deg | 92 / 89 deg | 93 / 92 deg | at least 55 deg | 67% (tt) / 62% (ss_cold) |
+| supply power at 1.8 V | 0.505 mW |  |  | at most 0.65 mW | 22% |
+| model ENC against transistor ENC (model) | 3.827 % | 4.224 % | 2.942 % | at most 15 % | 72% (ss_cold) |
 | ENC at typical (stretch) | 155.7 e- |  |  | at most 150 e- | missed by 3.8% |
-| 59.54 keV FWHM at 0 C (stretch, model) | 1.301 keV |  |  | at most 1.7 keV | 23% |
+| 59.54 keV FWHM at 0 C (stretch, model) | 1.258 keV |  |  | at most 1.7 keV | 26% |
 
 Rows of the project's own, from the same run:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | slow gain at 0.5 nA | 20.78 mV/fC | 17.91 mV/fC | 23.30 mV/fC | 15 to 30 mV/fC |
-| slow peaking time at 0.5 nA | 1.813 us | 2.009 us | 1.562 us | 1.5 to 2.5 us |
-| slow gain, 10 mismatch samples a corner | 20.72 to 25.43 mV/fC over all |  |  | 15 to 30 mV/fC |
-| slow peaking time, 10 mismatch samples a corner | 1.765 to 2.457 us over all |  |  | 1.5 to 2.5 us |
-| fast peaking time | 0.290 us |  |  | 0.27 to 0.33 us |
+| slow peaking time at 0.5 nA | 1.814 us | 2.010 us | 1.562 us | 1.5 to 2.5 us |
+| slow gain, 10 mismatch samples a corner | 20.73 to 25.43 mV/fC over all |  |  | 15 to 30 mV/fC |
+| slow peaking time, 10 mismatch samples a corner | 1.766 to 2.457 us over all |  |  | 1.5 to 2.5 us |
+| fast peaking time | 0.308 us |  |  | 0.27 to 0.33 us |
+| programmed / pulse threshold, and rms noise, 10 samples a corner | 1.616 to 1.651 / 1.588 to 1.714 fC, noise 0.0488 to 0.0502 fC | 1.735 to 1.774 / 1.744 to 1.799 fC, noise 0.0369 to 0.0378 fC | 1.537 to 1.568 / 1.534 to 1.654 fC, noise 0.0608 to 0.0626 fC | printed |
 | preamplifier loop gain at 100 kHz, 7 pF | 34.52 dB | 36.78 dB | 31.00 dB | at least 30 dB |
-| least V_DS - V_DSAT of the devices that must be saturated | 172.7 mV | 110.3 mV | 153.9 mV | at least 100 mV |
+| least V_DS - V_DSAT of the devices that must be saturated | 182.4 mV | 110.3 mV | 153.9 mV | at least 100 mV |
 | slow tail against the peak, 0.05 / 0.5 nA | 7.392 / 23.46 % | 9.279 / 25.81 % | 6.023 / 21.22 % | at most 3 % |
-| second deposit 20 us after the first against a lone one, 0.05 / 0.5 nA | 7.571 / 11.77 % | 9.983 / 14.15 % | 5.524 / 9.087 % | at most 2 % |
-| slow gain at 122.06 keV against 59.54 keV, 0.05 / 0.5 nA | 0.894 / 3.712 % | 1.578 / 4.836 % | 0.439 / 3.144 % | at most 1 % |
-| ENC from the model, 7 pF, 0.05 nA (model) | 155.7 e- | 130.3 e- | 186.0 e- | at most 250 e- |
+| second deposit 20 us after the first against a lone one, 0.05 / 0.5 nA | 7.575 / 11.77 % | 10.00 / 14.15 % | 5.531 / 9.089 % | at most 2 % |
+| slow gain at 122.06 keV against 59.54 keV, 0.05 / 0.5 nA | 0.894 / 3.713 % | 1.562 / 4.828 % | 0.439 / 3.145 % | at most 1 % |
+| ENC from the model, 7 pF, 0.05 nA (model) | 150.0 e- | 125.4 e- | 179.9 e- | at most 250 e- |
+| model ENC against transistor ENC, 12 pF (model) | 2.608 % | 2.978 % | 1.614 % | at most 15 % |
 | power-up: hits, 0.05 / 0.5 nA | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | 1 hits |
-| power-up: slow gain, 0.05 / 0.5 nA | 23.34 / 20.78 mV/fC | 20.86 / 17.86 mV/fC | 25.30 / 23.30 mV/fC | 15 to 30 mV/fC |
-| power-up: slow peaking, 0.05 / 0.5 nA | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.562 us | 1.5 to 2.5 us |
+| power-up: slow gain, 0.05 / 0.5 nA | 23.35 / 20.78 mV/fC | 20.87 / 17.87 mV/fC | 25.30 / 23.30 mV/fC | 15 to 30 mV/fC |
+| power-up: slow peaking, 0.05 / 0.5 nA | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.563 us | 1.5 to 2.5 us |
 | power-up: trim code change in a second calibration, 0.05 / 0.5 nA | 0 / 0 codes | 0 / 0 codes | 0 / 0 codes | at most 0 codes |
 | power-up: amp and bias lines at start against the settled point, 0.05 / 0.5 nA | 2.017 / 1.518 mV | 0.623 / 0.262 mV | 2.803 / 0.599 mV | at most 5 mV |
-| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0315 / 0.00345 mV | 0.0174 / 0.00187 mV | 0.0394 / 0.00327 mV | at most 0.3 mV |
-| power-up: excursion beyond the rails during the supply ramp | 9.49e-18 V | 0.000739 V | 1.07e-17 V | at most 0.5 V |
+| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0253 / 0.00277 mV | 0.0140 / 0.00150 mV | 0.0316 / 0.00263 mV | at most 0.3 mV |
+| power-up: excursion beyond the rails during the supply ramp | 1.05e-17 V | 0.000739 V | 4.75e-18 V | at most 0.5 V |
 | detector model's noise over 2 q I_leak, 0.05 / 0.5 nA (schematic) | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0.98 to 1.02 |
 | calibration logic: bench failures (RTL) | 0 failures |  |  | 0 failures |
 | calibration logic: outputs unknown after reset (RTL) | 0 outputs |  |  | 0 outputs |

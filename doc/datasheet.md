@@ -4,11 +4,90 @@
 
 mastrel is one readout channel for a silicon-strip gamma-ray spectrometer in SKY130. A charge-sensitive preamplifier with a replica-biased MOSFET feedback resistor drives a slow (2 us) and a fast (0.3 us) CR-RC shaper, and a discriminator on the fast output trims its own offset at power-up.
 
-Every figure below comes from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), read from `build/signoff/mastrel` by `make datasheet` at the tree's commit 076e479. Each one says whether it was simulated on the schematic, on the extracted layout, with the drawn cells extracted and the rest schematic (extracted core), or comes from the noise model.
+Every figure below comes from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), read from `build/signoff/mastrel` by `make datasheet` at the tree's commit 1ffc92d, or from a committed record that it names. Each one says whether it was simulated on the schematic, on the extracted layout, with the drawn cells extracted and the rest schematic (extracted core), or comes from the noise model. The extraction adds a fringe capacitance between `in` and `fb` to the drawn Cf, so the extracted slow gain is lower than the schematic's (design notes, Cf in the extraction).
 
-## Operating corners
+## Pins
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner with a fixed seed.
+A chip instantiates `mastrel_top` (circuits/mastrel_top.spice), which holds the channel and its calibration logic. Its 19 pins are below. The channel itself (`channel`, circuits/channel.spice) has 31 ports. The 12 that are not pins of `mastrel_top` are the logic's nets, and `mastrel_top` wires them to the logic. The last column names the file or run that each level is read from.
+
+| pin | direction | level or current | tolerance or load | connect to | from |
+|---|---|---|---|---|---|
+| in | input | positive charge (2.64 fC for 59.54 keV) and the leakage, both into the pin | 1 to 7 pF and 0.05 to 0.5 nA (Operating conditions) | the strip, DC coupled (holes flow in) | benches/detector.inc, the specification |
+| slow | output | positive pulses above vref, 23.35 mV/fC at tt | load 1 pF | slow shaper, to the chip's peak sampler or ADC | run mastrel, benches/channel.sp |
+| fast | output | positive pulses above vref, 18.45 mV/fC at tt | no load outside the channel in the benches | fast shaper, a monitor outside the channel | run mastrel |
+| vth | input | 0.68 V, 30 mV above vref, through 1 kohm and 1 pF | the threshold is vth - vref, so vth should follow vref | the chip's threshold reference | benches/channel.sp |
+| vref | input | 0.65 V through 1 kohm and 10 pF, the baseline of slow and fast and the zero of the trim | 20 mV either side in row saturation_margin and in Bias sensitivity | the chip's baseline reference | benches/bias.inc |
+| ibias_pre | current in | 10 uA into the pin, preamplifier and follower bias (pbias) | simulated at 0.8 and 1.2 times (tt), see Bias sensitivity | a current source from vdd | benches/bias.inc |
+| ibias_rf | current in | 2 uA into the pin, rfbias copy of the input node | simulated at 0.8 and 1.2 times (tt), see Bias sensitivity | a current source from vdd | benches/bias.inc |
+| irep | current in | 1 nA into the pin, replica of Rf in rfbias, a source of its own because no mirror bridges microamps to it | simulated at 0.8 and 1.2 times (tt), see Bias sensitivity | a current source from vdd | benches/bias.inc |
+| ibias_slow | current in | 2 uA into the pin, slow shaper OTA | simulated at 0.8 and 1.2 times (tt), see Bias sensitivity | a current source from vdd | benches/bias.inc |
+| ibias_fast | current in | 2 uA into the pin, fast shaper OTA | simulated at 0.8 and 1.2 times (tt), see Bias sensitivity | a current source from vdd | benches/bias.inc |
+| ibias_disc | current in | 4 uA into the pin, discriminator and trim DAC | simulated at 0.8 and 1.2 times (tt), see Bias sensitivity | a current source from vdd | benches/bias.inc |
+| clk | input | 0 to vdd, 2 MHz, 2 ns edges | the trim search settles 4 cycles a bit, set for this clock | the chip's clock | benches/channel.sp |
+| rst_n | input | 0 to vdd, active low, resets the calibration logic (code 10000, cal low, done low) | see Power-up sequence | the chip's sequencer | benches/powerup.sp |
+| por_n | input | 0 to vdd, active low, closes the preamplifier's reset switch and the bias filters' bypass, and blocks hit | see Power-up sequence | the chip's power-on reset | benches/powerup.sp |
+| start | input | 0 to vdd, a high pulse starts the trim search | see Power-up sequence | the chip's sequencer | benches/powerup.sp |
+| hit | output | 0 to vdd from sky130_fd_sc_hd__and3b_2, one high pulse a deposit above the threshold | no load outside the channel in the benches | to the chip's trigger logic | circuits/channel.spice |
+| done | output | 0 to vdd from sky130_fd_sc_hd__buf_2, high once the search has finished | no load outside the channel in the benches | to the chip's sequencer | circuits/channel.spice |
+| vdd | supply | 281 uA at 1.8 V, tt, idle, with the bias currents | 1.62 to 1.98 V | the analog supply | run mastrel, row power |
+| vss | ground | 0 V |  | the analog ground |  |
+
+On the channel's side every logic net ends at a kit standard cell (sky130_fd_sc_hd), so no bridge of the simulation drives an analog node.
+
+| net | direction | what it carries |
+|---|---|---|
+| l_clk | out of the channel, into the logic | clk after its clkbuf_2, the logic's clock |
+| l_rst_n | out of the channel, into the logic | rst_n after its buffer, the logic's reset |
+| l_start | out of the channel, into the logic | start after its buffer |
+| l_disc | out of the channel, into the logic | discriminator output, into the logic's two-flip-flop synchroniser |
+| l_trim4 | out of the logic, into the channel | trim code, MSB |
+| l_trim3 | out of the logic, into the channel | trim code |
+| l_trim2 | out of the logic, into the channel | trim code |
+| l_trim1 | out of the logic, into the channel | trim code |
+| l_trim0 | out of the logic, into the channel | trim code, LSB |
+| l_cal | out of the logic, into the channel | compare fast with vref instead of vth, during the search |
+| l_done | out of the logic, into the channel | search finished, to the done pad |
+| l_mute | out of the logic, into the channel | keeps search steps off hit |
+
+## Example top level
+
+`circuits/mastrel_top.spice` is the example top level. It includes the channel, instantiates it as `xch`, and connects the logic's nets through an input bridge, the Verilator model of the calibration logic (d_cosim) and an output bridge. The channel and power-up benches instantiate it as a chip would:
+
+    .include ../circuits/mastrel_top.spice
+    xtop in slow fast vth vref ibias_pre ibias_rf irep ibias_slow ibias_fast ibias_disc clk rst_n por_n start hit done vdd 0 mastrel_top
+
+Inner nets are then reached through the instance, for example `v(xtop.l_trim4)` for the trim code and `v(xtop.xch.amp)` for the preamplifier output. The model's library path uses `$ROOT`, which signoff fills in. Note that the bridges swing between 0 V and the `vdd` parameter, not the `vdd` pin, so in simulation `vss` must be ground and the supply must be at its parameter once the logic runs.
+
+## Operating conditions
+
+The channel is specified over these ranges. The clock is that of the benches.
+
+| condition | range | typical |
+|---|---|---|
+| supply vdd | 1.62 to 1.98 V | 1.8 V |
+| temperature | -40 to 85 C | 27 C |
+| detector capacitance | 1 to 7 pF | 7 pF |
+| detector leakage | 0.05 to 0.5 nA | 0.05 nA |
+| clock clk | 2 MHz | 2 MHz |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). They pair high passives with cold and low passives with heat. The rest of the box of supplies, temperatures and passives is run outside CI (Over the box).
+
+Mismatch rows run 10 samples a corner with a fixed seed.
+
+## Power-up sequence
+
+The chip has two resets. `por_n` closes the preamplifier's reset switch and the bias filters' bypass, and `rst_n` resets the calibration logic. The sequence below is the one that the `powerup` bench runs at every corner and at 0.05 and 0.5 nA, read from its deck.
+
+| step | time from the start of the supply ramp |
+|---|---|
+| supply and bias currents ramp up | 0 to 10 us |
+| `por_n` and `rst_n` held low | until 50 us |
+| `start` pulse, 1 us | 650 us or later |
+| calibration done | 55 clock cycles (27.5 us) and the synchroniser after `start` |
+
+The search takes 5 bits of 4 settling and 7 voting cycles each. `amp` must have settled before `start`, because the search nulls the fast baseline of that moment. The supply must be in range for at least 40 us before `por_n` rises (design notes, Power-up: the bias filters, not vgrf), and `amp` then takes about 600 us to settle (design notes, Power-up after the new amplifier). After a later `rst_n` alone the analog part is not disturbed, so the bench starts the second search 2 us after the release of `rst_n`.
+
+The power-up rows of the run `mastrel` are in Results.
 
 ## Results
 
@@ -17,41 +96,44 @@ These are figures of runs with pbias, preamp and rfbias extracted by Magic and t
 | figure | tt | ss_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|
 | hits for one 59.54 keV deposit (with seeded noise) | 1 hits | 1 hits | 1 hits | 1 hits | met |
-| ENC, 7 pF, 0.05 nA | 155.7 e- | 130.9 e- | 184.9 e- | at most 250 e- | 26% (ff_hot) |
-| slow gain | 23.34 mV/fC | 20.91 mV/fC | 25.30 mV/fC | 15 to 30 mV/fC | 16% (ff_hot) |
+| ENC, 7 pF, 0.05 nA | 155.7 e- | 130.8 e- | 184.8 e- | at most 250 e- | 26% (ff_hot) |
+| slow gain | 23.35 mV/fC | 20.92 mV/fC | 25.30 mV/fC | 15 to 30 mV/fC | 16% (ff_hot) |
 | slow peaking time | 2.119 us | 2.441 us | 1.774 us | 1.5 to 2.5 us | 2.4% (ss_cold) |
-| slow baseline shift, 0.05 to 0.5 nA | 0.000594 mV | 4.57e-05 mV | 0.0458 mV | at most 50 mV | large |
-| residual offset after trim, 10 samples | -0.196 to 0.150 fC over all |  |  | +-0.3 fC | 35% (tt) |
-| raw offset before trim, 10 samples (stretch) | sigma 0.0753 to 0.0833 fC over the corners |  |  | printed |  |
+| slow baseline shift, 0.05 to 0.5 nA | 0.000594 mV | 4.32e-05 mV | 0.0458 mV | at most 50 mV | large |
+| residual offset after trim, 10 samples a corner | -0.0298 to 0.0510 fC | -0.0237 to 0.0324 fC | -0.0638 to 0.0501 fC | +-0.3 fC | 79% (ff_hot) |
+| raw offset before trim, 10 samples a corner (stretch) | -0.0296 to 0.146 fC, sigma 0.0623 fC | -0.0353 to 0.151 fC, sigma 0.0655 fC | -0.0304 to 0.141 fC, sigma 0.0604 fC | printed |  |
+| pulse threshold against the programmed one, 10 samples a corner | -0.0373 to 0.0655 fC | -0.0138 to 0.0416 fC | -0.0110 to 0.0882 fC | +-0.3 fC | 71% (ff_hot) |
 | preamplifier phase margin, 1 / 3 / 7 pF | 72 / 75 / 77 deg | 70 / 73 / 76 deg | 74 / 76 / 78 deg | at least 55 deg | 28% (ss_cold) |
-| slow / fast shaper phase margin | 92 / 91 deg | 92 / 81 deg | 93 / 95 deg | at least 55 deg | 67% (tt) / 48% (ss_cold) |
-| supply power at 1.8 V | 0.498 mW |  |  | at most 0.65 mW | 23% |
-| model ENC against transistor ENC (model) | 0.167 % | 0.479 % | 0.350 % | at most 15 % | large |
+| slow / fast shaper phase margin | 92 / 90 deg | 92 / 89 deg | 93 / 92 deg | at least 55 deg | 67% (tt) / 62% (ss_cold) |
+| supply power at 1.8 V | 0.505 mW |  |  | at most 0.65 mW | 22% |
+| model ENC against transistor ENC (model) | 3.827 % | 4.224 % | 2.942 % | at most 15 % | 72% (ss_cold) |
 | ENC at typical (stretch) | 155.7 e- |  |  | at most 150 e- | missed by 3.8% |
-| 59.54 keV FWHM at 0 C (stretch, model) | 1.301 keV |  |  | at most 1.7 keV | 23% |
+| 59.54 keV FWHM at 0 C (stretch, model) | 1.258 keV |  |  | at most 1.7 keV | 26% |
 
 Rows of the project's own:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | slow gain at 0.5 nA | 20.78 mV/fC | 17.91 mV/fC | 23.30 mV/fC | 15 to 30 mV/fC |
-| slow peaking time at 0.5 nA | 1.813 us | 2.009 us | 1.562 us | 1.5 to 2.5 us |
-| slow gain, 10 mismatch samples a corner | 20.72 to 25.43 mV/fC over all |  |  | 15 to 30 mV/fC |
-| slow peaking time, 10 mismatch samples a corner | 1.765 to 2.457 us over all |  |  | 1.5 to 2.5 us |
-| fast peaking time | 0.290 us |  |  | 0.27 to 0.33 us |
+| slow peaking time at 0.5 nA | 1.814 us | 2.010 us | 1.562 us | 1.5 to 2.5 us |
+| slow gain, 10 mismatch samples a corner | 20.73 to 25.43 mV/fC over all |  |  | 15 to 30 mV/fC |
+| slow peaking time, 10 mismatch samples a corner | 1.766 to 2.457 us over all |  |  | 1.5 to 2.5 us |
+| fast peaking time | 0.308 us |  |  | 0.27 to 0.33 us |
+| programmed / pulse threshold, and rms noise, 10 samples a corner | 1.616 to 1.651 / 1.588 to 1.714 fC, noise 0.0488 to 0.0502 fC | 1.735 to 1.774 / 1.744 to 1.799 fC, noise 0.0369 to 0.0378 fC | 1.537 to 1.568 / 1.534 to 1.654 fC, noise 0.0608 to 0.0626 fC | printed |
 | preamplifier loop gain at 100 kHz, 7 pF | 34.52 dB | 36.78 dB | 31.00 dB | at least 30 dB |
-| least V_DS - V_DSAT of the devices that must be saturated | 172.7 mV | 110.3 mV | 153.9 mV | at least 100 mV |
+| least V_DS - V_DSAT of the devices that must be saturated | 182.4 mV | 110.3 mV | 153.9 mV | at least 100 mV |
 | slow tail against the peak, 0.05 / 0.5 nA | 7.392 / 23.46 % | 9.279 / 25.81 % | 6.023 / 21.22 % | at most 3 % |
-| second deposit 20 us after the first against a lone one, 0.05 / 0.5 nA | 7.571 / 11.77 % | 9.983 / 14.15 % | 5.524 / 9.087 % | at most 2 % |
-| slow gain at 122.06 keV against 59.54 keV, 0.05 / 0.5 nA | 0.894 / 3.712 % | 1.578 / 4.836 % | 0.439 / 3.144 % | at most 1 % |
-| ENC from the model, 7 pF, 0.05 nA (model) | 155.7 e- | 130.3 e- | 186.0 e- | at most 250 e- |
+| second deposit 20 us after the first against a lone one, 0.05 / 0.5 nA | 7.575 / 11.77 % | 10.00 / 14.15 % | 5.531 / 9.089 % | at most 2 % |
+| slow gain at 122.06 keV against 59.54 keV, 0.05 / 0.5 nA | 0.894 / 3.713 % | 1.562 / 4.828 % | 0.439 / 3.145 % | at most 1 % |
+| ENC from the model, 7 pF, 0.05 nA (model) | 150.0 e- | 125.4 e- | 179.9 e- | at most 250 e- |
+| model ENC against transistor ENC, 12 pF (model) | 2.608 % | 2.978 % | 1.614 % | at most 15 % |
 | power-up: hits, 0.05 / 0.5 nA | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | 1 hits |
-| power-up: slow gain, 0.05 / 0.5 nA | 23.34 / 20.78 mV/fC | 20.86 / 17.86 mV/fC | 25.30 / 23.30 mV/fC | 15 to 30 mV/fC |
-| power-up: slow peaking, 0.05 / 0.5 nA | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.562 us | 1.5 to 2.5 us |
+| power-up: slow gain, 0.05 / 0.5 nA | 23.35 / 20.78 mV/fC | 20.87 / 17.87 mV/fC | 25.30 / 23.30 mV/fC | 15 to 30 mV/fC |
+| power-up: slow peaking, 0.05 / 0.5 nA | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.563 us | 1.5 to 2.5 us |
 | power-up: trim code change in a second calibration, 0.05 / 0.5 nA | 0 / 0 codes | 0 / 0 codes | 0 / 0 codes | at most 0 codes |
 | power-up: amp and bias lines at start against the settled point, 0.05 / 0.5 nA | 2.017 / 1.518 mV | 0.623 / 0.262 mV | 2.803 / 0.599 mV | at most 5 mV |
-| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0315 / 0.00345 mV | 0.0174 / 0.00187 mV | 0.0394 / 0.00327 mV | at most 0.3 mV |
-| power-up: excursion beyond the rails during the supply ramp | 9.49e-18 V | 0.000739 V | 1.07e-17 V | at most 0.5 V |
+| power-up: fast baseline at start against the settled point, 0.05 / 0.5 nA | 0.0253 / 0.00277 mV | 0.0140 / 0.00150 mV | 0.0316 / 0.00263 mV | at most 0.3 mV |
+| power-up: excursion beyond the rails during the supply ramp | 1.05e-17 V | 0.000739 V | 4.75e-18 V | at most 0.5 V |
 | detector model's noise over 2 q I_leak, 0.05 / 0.5 nA (schematic) | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0.98 to 1.02 |
 | calibration logic: bench failures (RTL) | 0 failures |  |  | 0 failures |
 | calibration logic: outputs unknown after reset (RTL) | 0 outputs |  |  | 0 outputs |
@@ -77,19 +159,74 @@ The noise model's rows come from the `model` bench of the run `mastrel`.
 
 | row | limit | tt | ss_cold | ff_hot | least margin | from |
 |---|---|---|---|---|---|---|
-| model ENC against transistor .noise ENC, same corner | at most 15 % | 0.167 % | 0.479 % | 0.350 % | large | model |
-| ENC from the model, 7 pF, 0.05 nA | at most 250 e- | 155.7 e- | 130.3 e- | 186.0 e- | 26% (ff_hot) | model |
-| 59.54 keV line FWHM at 0 C, from the model | at most 1.7 keV | 1.301 keV |  |  | 23% | model |
+| model ENC against transistor .noise ENC, same corner | at most 15 % | 3.827 % | 4.224 % | 2.942 % | 72% (ss_cold) | model |
+| model ENC against transistor .noise ENC at 12 pF, outside the parameter runs, same corner | at most 15 % | 2.608 % | 2.978 % | 1.614 % | 80% (ss_cold) | model |
+| ENC from the model, 7 pF, 0.05 nA | at most 250 e- | 150.0 e- | 125.4 e- | 179.9 e- | 28% (ff_hot) | model |
+| 59.54 keV line FWHM at 0 C, from the model | at most 1.7 keV | 1.258 keV |  |  | 26% | model |
 
-ENC against detector capacitance is read from the model's record `model/records/sweep.csv`, whose header reads "generated by make sweep (signoff sim signoff/mastrel.toml model --corner tt --samples 0 --at cd=1p,2p,3p,4p,5p,6p,7p --at ileak=0.05n --at temp=27, then model/records.py sweep); do not edit / tt, 27 C, 0.05 nA; transistors: .noise of preamp, pbias and rfbias extracted with shaper_slow schematic; model: the noise model from block runs in the same run". The points are the transistors' .noise ENC and the line is the model.
+ENC against detector capacitance is read from the model's records, one a corner. Each record's header names its corner, temperature, leakage and what was extracted. The points are the transistors' .noise ENC and the lines are the model. The slope is fitted from 1 to 7 pF, and the largest model error includes the points beyond 7 pF, which lie outside the runs that the model takes its parameters from.
+
+| corner | record | slope, transistors / model | largest model error | generated by |
+|---|---|---|---|---|
+| tt | `model/records/sweep_tt.csv` | 9.4 / 9.5 e-/pF | 6.6 % at 1 pF | make sweep (signoff sim signoff/mastrel.toml model --corner tt --samples 0 --at cd=1p,2p,3p,4p,5p,6p,7p,12p --at ileak=0.05n --at temp=27, then model/records.py sweep) |
+| ss_cold | `model/records/sweep_ss_cold.csv` | 6.1 / 6.2 e-/pF | 6.6 % at 1 pF | make sweep (signoff sim signoff/mastrel.toml model --corner ss_cold --samples 0 --at cd=1p,2p,3p,4p,5p,6p,7p,12p --at ileak=0.05n --at temp=-40, then model/records.py sweep) |
+| ff_hot | `model/records/sweep_ff_hot.csv` | 13.2 / 13.4 e-/pF | 6.2 % at 1 pF | make sweep (signoff sim signoff/mastrel.toml model --corner ff_hot --samples 0 --at cd=1p,2p,3p,4p,5p,6p,7p,12p --at ileak=0.05n --at temp=85, then model/records.py sweep) |
 
 ![ENC against detector capacitance](datasheet_enc.png)
+
+ENC against leakage at 7 pF and tt is read from `model/records/leakage_tt.csv` ("generated by make sweep (signoff sim signoff/mastrel.toml model --corner tt --samples 0 --at cd=7p --at ileak=0.05n,0.1n,0.2n,0.3n,0.4n,0.5n --at temp=27, then model/records.py leakage); do not edit / tt, 1.8 V, 27 C, 7 pF; transistors: .noise and a deposit on preamp, pbias, rfbias extracted by Magic and shaper_slow schematic, measured as the noise bench does; model: the parametric model from block runs at 1, 4 and 7 pF in the same run"). The dotted line is the leakage's own shot noise through an ideal CR-RC shaper of 2 us, 107 e- at 0.5 nA, which adds in quadrature to the rest.
+
+![ENC against leakage](datasheet_leakage.png)
 
 ## Trim
 
 Discriminator offset after trim, referred to the input through the fast gain, for every mismatch sample of the `calib` bench of the run `mastrel` (extracted core). The dashed lines are the limit.
 
 ![trim residuals](datasheet_trim.png)
+
+## Bias sensitivity
+
+Each bench bias was moved on its own at tt, the currents to 0.8 and 1.2 times their value and vref by 20 mV either way. The figures are from the `noise` bench at 7 pF and 0.05 nA, read from `doc/records/sensitivity_tt.csv`, whose header reads "generated by make sensitivity (signoff sim signoff/mastrel.toml noise --corner tt --samples 0, then with --at NAME=LOW,HIGH -j 2 for each step that tools/sensitivity.py steps reads from benches/bias.inc, then tools/sensitivity.py record); do not edit / noise bench at tt, 7 pF, 0.05 nA, one bias parameter moved at a time: ENC from .noise on slow, slow gain and peaking time from the bench's transient deposit; pbias, preamp, rfbias extracted by Magic, the other cells schematic". At the nominal bias it gives 155.7 e-, 23.34 mV/fC and 2.119 us.
+
+| bias | low / high | ENC change | slow gain change | slow peaking change |
+|---|---|---|---|---|
+| `ibias_pre` | 8u / 12u | +3.4 / -0.7 % | +0.4 / -0.8 % | +1.7 / -1.6 % |
+| `ibias_rf` | 1.6u / 2.4u | +1.9 / -1.0 % | -1.2 / +0.7 % | -0.9 / +0.5 % |
+| `irep` | 0.8n / 1.2n | -0.6 / +0.6 % | +0.4 / -0.4 % | +0.3 / -0.3 % |
+| `ibias_slow` | 1.6u / 2.4u | -0.1 / +0.1 % | -0.9 / +0.6 % | +1.3 / -0.9 % |
+| `ibias_fast` | 1.6u / 2.4u | 0.0 / 0.0 % | 0.0 / 0.0 % | 0.0 / 0.0 % |
+| `ibias_disc` | 3.2u / 4.8u | 0.0 / 0.0 % | 0.0 / 0.0 % | 0.0 / 0.0 % |
+| `vref` | 0.63 / 0.67 | 0.0 / 0.0 % | 0.0 / 0.0 % | 0.0 / 0.0 % |
+
+No step moves a figure by more than that figure's least margin over the corners in the run `mastrel`, so a bias source within 20% (vref within 20 mV) keeps these figures inside their limits if the corners respond as tt does. The steps were run at tt only, so this is an estimate, not a corner result.
+
+The record holds no discriminator figure, because the `noise` bench does not fire the discriminator. `ibias_fast` and `ibias_disc` therefore show only their small effect on the slow output here.
+
+## Over the box
+
+`make box` runs the channel bench outside CI over the specification's box: ss and ff transistors, both supplies, both temperatures, the passives at both ends and both leakages, with the drawn cells extracted. The table is read from the design notes (Slow peaking over the box). Every case gives one hit. The slow peak leaves 1.5 to 2.5 us in 13 of 34 cases (bold) and lies on a limit in 1 (italic), from 1.21 to 2.94 us. The table is rounded to 10 ns, so the design notes, which count from the run itself, may put a case on a limit on either side.
+
+| transistors | supply | temperature | passives | 0.05 nA | 0.5 nA |
+|---|---|---|---|---|---|
+| ss | 1.62 V | -40 C | high | 2.40 us | 1.92 us |
+| ss | 1.62 V | -40 C | low | *1.50 us* | **1.23 us** |
+| ss | 1.62 V | 85 C | high | **2.73 us** | 2.32 us |
+| ss | 1.62 V | 85 C | low | 1.70 us | **1.48 us** |
+| ss | 1.98 V | -40 C | high | 2.41 us | 1.90 us |
+| ss | 1.98 V | -40 C | low | **1.49 us** | **1.21 us** |
+| ss | 1.98 V | 85 C | high | **2.74 us** | 2.31 us |
+| ss | 1.98 V | 85 C | low | 1.70 us | **1.47 us** |
+| ff | 1.62 V | -40 C | high | **2.56 us** | 2.02 us |
+| ff | 1.62 V | -40 C | low | 1.59 us | **1.29 us** |
+| ff | 1.62 V | 85 C | high | **2.92 us** | 2.47 us |
+| ff | 1.62 V | 85 C | low | 1.81 us | 1.56 us |
+| ff | 1.98 V | -40 C | high | **2.59 us** | 2.01 us |
+| ff | 1.98 V | -40 C | low | 1.61 us | **1.29 us** |
+| ff | 1.98 V | 85 C | high | **2.94 us** | 2.47 us |
+| ff | 1.98 V | 85 C | low | 1.81 us | 1.56 us |
+| tt | 1.8 V | 27 C | typical | 2.13 us | 1.77 us |
+
+Most of the spread comes from the passives' corner, which is fixed for a die, and temperature and leakage add to it (design notes, Slow peaking over the box). A chip that samples `slow` at a fixed delay after `hit` should therefore set that delay for each die, or use a peak detector. The slow gain stays within its limits in every case of the box, as the design notes give it. The box run gives no ENC. The miss is listed among the project's open items.
 
 ## Drawn core
 
@@ -120,19 +257,19 @@ Every row of the configuration `mastrel` with its status in the run.
 |---|---|---|---|---|---|---|---|
 | discriminator fires exactly once for one 59.54 keV deposit, after calibration, typical | 1 hits | 1 hits |  |  | met | extracted core | pass |
 | discriminator fires exactly once for one 59.54 keV deposit, after calibration | 1 hits | 1 hits | 1 hits | 1 hits | met | extracted core | pass |
-| ENC, 7 pF, 0.05 nA, 2 us peaking, .noise on the slow output | at most 250 e- | 155.7 e- | 130.9 e- | 184.9 e- | 26% (ff_hot) | extracted core | pass |
-| slow charge gain | 15 to 30 mV/fC | 23.34 mV/fC | 20.91 mV/fC | 25.30 mV/fC | 16% (ff_hot) | extracted core | pass |
+| ENC, 7 pF, 0.05 nA, 2 us peaking, .noise on the slow output | at most 250 e- | 155.7 e- | 130.8 e- | 184.8 e- | 26% (ff_hot) | extracted core | pass |
+| slow charge gain | 15 to 30 mV/fC | 23.35 mV/fC | 20.92 mV/fC | 25.30 mV/fC | 16% (ff_hot) | extracted core | pass |
 | slow peaking time, within 25% of 2 us | 1.5 to 2.5 us | 2.119 us | 2.441 us | 1.774 us | 2.4% (ss_cold) | extracted core | pass |
-| slow baseline shift when leakage rises from 0.05 to 0.5 nA | at most 50 mV | 0.000594 mV | 4.57e-05 mV | 0.0458 mV | large | extracted core | pass |
-| discriminator offset after trim, referred to input through the fast gain, every mismatch sample | +-0.3 fC | -0.196 to 0.150 fC over all |  |  | 35% (tt) | extracted core | pass |
-| discriminator offset before trim, sigma over the mismatch samples (printed only) (stretch) | printed | sigma 0.0753 to 0.0833 fC over the corners |  |  |  | extracted core | not judged |
+| slow baseline shift when leakage rises from 0.05 to 0.5 nA | at most 50 mV | 0.000594 mV | 4.32e-05 mV | 0.0458 mV | large | extracted core | pass |
+| discriminator offset after trim, referred to input through the fast gain, every mismatch sample | +-0.3 fC | -0.0638 to 0.0510 fC over all |  |  | 79% (ff_hot) | extracted core | pass |
+| discriminator offset before trim, sigma over the mismatch samples (printed only) (stretch) | printed | sigma 0.0604 to 0.0655 fC over the corners |  |  |  | extracted core | not judged |
 | preamplifier loop phase margin, detector 1 to 7 pF | at least 55 deg | 72 / 75 / 77 deg | 70 / 73 / 76 deg | 74 / 76 / 78 deg | 28% (ss_cold) | extracted core | pass |
-| supply power at 1.8 V, idle, from a transient | at most 0.65 mW | 0.498 mW |  |  | 23% | extracted core | pass |
+| supply power at 1.8 V, idle, from a transient | at most 0.65 mW | 0.505 mW |  |  | 22% | extracted core | pass |
 | slow shaper loop phase margin | at least 55 deg | 92 deg | 92 deg | 93 deg | 67% (tt) | extracted core | pass |
-| fast shaper loop phase margin | at least 55 deg | 91 deg | 81 deg | 95 deg | 48% (ss_cold) | extracted core | pass |
-| model ENC against transistor .noise ENC, same corner | at most 15 % | 0.167 % | 0.479 % | 0.350 % | large | model | pass |
+| fast shaper loop phase margin | at least 55 deg | 90 deg | 89 deg | 92 deg | 62% (ss_cold) | extracted core | pass |
+| model ENC against transistor .noise ENC, same corner | at most 15 % | 3.827 % | 4.224 % | 2.942 % | 72% (ss_cold) | model | pass |
 | ENC at typical, 7 pF (stretch) | at most 150 e- | 155.7 e- |  |  | missed by 3.8% | extracted core | not judged |
-| 59.54 keV line FWHM at 0 C, from the model (stretch) | at most 1.7 keV | 1.301 keV |  |  | 23% | model | not judged |
+| 59.54 keV line FWHM at 0 C, from the model (stretch) | at most 1.7 keV | 1.258 keV |  |  | 26% | model | not judged |
 | self-checking bench around the calibration model | 0 failures | 0 failures |  |  | met | RTL | pass |
 | outputs unknown after reset, Icarus | 0 outputs | 0 outputs |  |  | met | RTL | pass |
 | routing violations after the stock flow | 0 violations | 0 violations |  |  | met | routed by the stock flow | pass |
@@ -141,27 +278,29 @@ Every row of the configuration `mastrel` with its status in the run.
 | setup slack, fast corner, 5% derate | at least 0 ns | 398.5 ns |  |  | met | routed by the stock flow | pass |
 | hold slack, fast corner, 5% derate | at least 0 ns | 0.0970 ns |  |  | met | routed by the stock flow | pass |
 | one hit for one 59.54 keV deposit after a supply ramp from zero and the power-up calibration | 1 hits | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | met | extracted core | pass |
-| slow gain of the deposit after power-up | 15 to 30 mV/fC | 23.34 / 20.78 mV/fC | 20.86 / 17.86 mV/fC | 25.30 / 23.30 mV/fC | 16% (ff_hot) | extracted core | pass |
-| slow peaking time of the deposit after power-up | 1.5 to 2.5 us | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.562 us | 1.7% (ss_cold) | extracted core | pass |
+| slow gain of the deposit after power-up | 15 to 30 mV/fC | 23.35 / 20.78 mV/fC | 20.87 / 17.87 mV/fC | 25.30 / 23.30 mV/fC | 16% (ff_hot) | extracted core | pass |
+| slow peaking time of the deposit after power-up | 1.5 to 2.5 us | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.563 us | 1.7% (ss_cold) | extracted core | pass |
 | the power-up trim code equals that of a second calibration in the same run, started later | at most 0 codes | 0 / 0 codes | 0 / 0 codes | 0 / 0 codes | met | extracted core | pass |
 | amp, nsink, vbpf and vcn at start against the settled operating point | at most 5 mV | 2.017 / 1.518 mV | 0.623 / 0.262 mV | 2.803 / 0.599 mV | 44% (ff_hot) | extracted core | pass |
-| fast baseline against vref at start, against its value at the settled operating point | at most 0.3 mV | 0.0315 / 0.00345 mV | 0.0174 / 0.00187 mV | 0.0394 / 0.00327 mV | 87% (ff_hot) | extracted core | pass |
-| how far any saved node leaves the rails during the supply ramp, at most a junction drop | at most 0.5 V | 9.49e-18 V | 0.000739 V | 1.07e-17 V | large | extracted core | pass |
+| fast baseline against vref at start, against its value at the settled operating point | at most 0.3 mV | 0.0253 / 0.00277 mV | 0.0140 / 0.00150 mV | 0.0316 / 0.00263 mV | 89% (ff_hot) | extracted core | pass |
+| how far any saved node leaves the rails during the supply ramp, at most a junction drop | at most 0.5 V | 1.05e-17 V | 0.000739 V | 4.75e-18 V | large | extracted core | pass |
 | slow gain with 0.5 nA of leakage | 15 to 30 mV/fC | 20.78 mV/fC | 17.91 mV/fC | 23.30 mV/fC | 19% (ss_cold) | extracted core | pass |
-| slow peaking time with 0.5 nA of leakage | 1.5 to 2.5 us | 1.813 us | 2.009 us | 1.562 us | 4.1% (ff_hot) | extracted core | pass |
-| slow gain, every mismatch sample | 15 to 30 mV/fC | 20.72 to 25.43 mV/fC over all |  |  | 15% (ff_hot) | extracted core | pass |
-| slow peaking time, every mismatch sample | 1.5 to 2.5 us | 1.765 to 2.457 us over all |  |  | 1.7% (ss_cold) | extracted core | pass |
-| fast peaking time within 10% of 0.3 us | 0.27 to 0.33 us | 0.290 us |  |  | 7.3% | extracted core | pass |
+| slow peaking time with 0.5 nA of leakage | 1.5 to 2.5 us | 1.814 us | 2.010 us | 1.562 us | 4.2% (ff_hot) | extracted core | pass |
+| slow gain, every mismatch sample | 15 to 30 mV/fC | 20.73 to 25.43 mV/fC over all |  |  | 15% (ff_hot) | extracted core | pass |
+| slow peaking time, every mismatch sample | 1.5 to 2.5 us | 1.766 to 2.457 us over all |  |  | 1.7% (ss_cold) | extracted core | pass |
+| fast peaking time within 10% of 0.3 us | 0.27 to 0.33 us | 0.308 us |  |  | 6.7% | extracted core | pass |
 | detector model's noise current density over 2 q ileak, at 1 kHz | 0.98 to 1.02 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 2% (tt) | schematic | pass |
-| ENC from the model, 7 pF, 0.05 nA | at most 250 e- | 155.7 e- | 130.3 e- | 186.0 e- | 26% (ff_hot) | model | pass |
+| ENC from the model, 7 pF, 0.05 nA | at most 250 e- | 150.0 e- | 125.4 e- | 179.9 e- | 28% (ff_hot) | model | pass |
+| model ENC against transistor .noise ENC at 12 pF, outside the parameter runs, same corner | at most 15 % | 2.608 % | 2.978 % | 1.614 % | 80% (ss_cold) | model | pass |
 | preamplifier loop gain at 100 kHz with a 7 pF detector | at least 30 dB | 34.52 dB | 36.78 dB | 31.00 dB | 3.3% (ff_hot) | extracted core | pass |
-| least V_DS - V_DSAT over the devices that must be saturated, at 0.05 and 0.5 nA and vref 0.63 to 0.67 V | at least 100 mV | 172.7 mV | 110.3 mV | 153.9 mV | 10% (ss_cold) | extracted core | pass |
+| least V_DS - V_DSAT over the devices that must be saturated, at 0.05 and 0.5 nA and vref 0.63 to 0.67 V | at least 100 mV | 182.4 mV | 110.3 mV | 153.9 mV | 10% (ss_cold) | extracted core | pass |
 | largest excursion of the slow tail from its baseline, either sign, against the peak, 0.05 nA | at most 3 % | 7.392 % | 9.279 % | 6.023 % | missed by 2.1e+02% (ss_cold) | extracted core | fail |
 | largest excursion of the slow tail from its baseline, either sign, against the peak, 0.5 nA | at most 3 % | 23.46 % | 25.81 % | 21.22 % | missed by 7.6e+02% (ss_cold) | extracted core | fail |
-| slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.05 nA | at most 2 % | 7.571 % | 9.983 % | 5.524 % | missed by 4e+02% (ss_cold) | extracted core | fail |
-| slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.5 nA | at most 2 % | 11.77 % | 14.15 % | 9.087 % | missed by 6.1e+02% (ss_cold) | extracted core | fail |
-| slow gain at 122.06 keV against that at 59.54 keV, 0.05 nA | at most 1 % | 0.894 % | 1.578 % | 0.439 % | missed by 58% (ss_cold) | extracted core | fail |
-| slow gain at 122.06 keV against that at 59.54 keV, 0.5 nA | at most 1 % | 3.712 % | 4.836 % | 3.144 % | missed by 3.8e+02% (ss_cold) | extracted core | fail |
+| slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.05 nA | at most 2 % | 7.575 % | 10.00 % | 5.531 % | missed by 4e+02% (ss_cold) | extracted core | fail |
+| slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.5 nA | at most 2 % | 11.77 % | 14.15 % | 9.089 % | missed by 6.1e+02% (ss_cold) | extracted core | fail |
+| slow gain at 122.06 keV against that at 59.54 keV, 0.05 nA | at most 1 % | 0.894 % | 1.562 % | 0.439 % | missed by 56% (ss_cold) | extracted core | fail |
+| slow gain at 122.06 keV against that at 59.54 keV, 0.5 nA | at most 1 % | 3.713 % | 4.828 % | 3.145 % | missed by 3.8e+02% (ss_cold) | extracted core | fail |
+| charge at which a 0.3 us fast pulse fires half the time, against (vth - vref) over the fast gain, every mismatch sample | +-0.3 fC | -0.0373 to 0.0882 fC over all |  |  | 71% (ff_hot) | extracted core | pass |
 
 ## Every value
 
@@ -184,15 +323,15 @@ Every row of the configuration `mastrel` with its status in the run.
 | where | value | from |
 |---|---|---|
 | tt cd=7p ileak=0.05n | 155.7 e- | extracted core |
-| ss_cold cd=7p ileak=0.05n | 130.9 e- | extracted core |
-| ff_hot cd=7p ileak=0.05n | 184.9 e- | extracted core |
+| ss_cold cd=7p ileak=0.05n | 130.8 e- | extracted core |
+| ff_hot cd=7p ileak=0.05n | 184.8 e- | extracted core |
 
 **slow_gain**: slow charge gain (15 to 30 mV/fC)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 23.34 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n | 20.91 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n | 23.35 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n | 20.92 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.05n | 25.30 mV/fC | extracted core |
 
 **slow_peaking**: slow peaking time, within 25% of 2 us (1.5 to 2.5 us)
@@ -208,51 +347,51 @@ Every row of the configuration `mastrel` with its status in the run.
 | where | value | from |
 |---|---|---|
 | tt cd=7p | 0.000594 mV | extracted core |
-| ss_cold cd=7p | 4.57e-05 mV | extracted core |
+| ss_cold cd=7p | 4.32e-05 mV | extracted core |
 | ff_hot cd=7p | 0.0458 mV | extracted core |
 
 **residual_offset**: discriminator offset after trim, referred to input through the fast gain, every mismatch sample (+-0.3 fC)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n sample 1 | -0.0752 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 2 | 0.132 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 3 | -0.196 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 4 | 0.0520 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 5 | -0.0438 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 6 | 0.0576 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 7 | 0.138 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 8 | 0.113 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 9 | -0.0713 fC | extracted core |
-| tt cd=7p ileak=0.05n sample 10 | 0.0343 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 1 | 0.000690 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 2 | -0.0745 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 3 | 0.103 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 4 | 0.00110 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 5 | 0.0422 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 6 | 0.150 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 7 | 0.0475 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 8 | 0.0484 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 9 | 0.0454 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 10 | 0.00803 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 1 | -0.0695 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 2 | -0.00903 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 3 | 0.0566 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 4 | -0.117 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 5 | -0.0730 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 6 | -0.0680 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 7 | -0.132 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 8 | -0.0435 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 9 | -0.0128 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 10 | -0.0512 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 1 | -0.0203 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 2 | -0.0298 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 3 | -0.0220 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 4 | 0.0218 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 5 | 0.0109 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 6 | 0.0223 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 7 | 0.0510 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 8 | 0.0183 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 9 | -0.0121 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 10 | 0.0214 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 1 | 0.0159 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 2 | 0.00637 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 3 | -0.0237 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 4 | 0.0229 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 5 | 0.0324 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 6 | -0.00645 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 7 | 0.0184 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 8 | 0.00525 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 9 | -0.00225 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 10 | 0.0163 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 1 | -0.0550 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 2 | -0.0638 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 3 | -0.0527 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 4 | 0.0209 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 5 | -0.00749 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 6 | 0.0119 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 7 | 0.0501 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 8 | -0.0259 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 9 | -0.0203 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 10 | 0.0257 fC | extracted core |
 
 **raw_offset**: discriminator offset before trim, sigma over the mismatch samples (printed only) (printed)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n, sigma of 10 samples | 0.0833 fC | extracted core |
-| ss_cold cd=7p ileak=0.05n, sigma of 10 samples | 0.0796 fC | extracted core |
-| ff_hot cd=7p ileak=0.05n, sigma of 10 samples | 0.0753 fC | extracted core |
+| tt cd=7p ileak=0.05n, sigma of 10 samples | 0.0623 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n, sigma of 10 samples | 0.0655 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n, sigma of 10 samples | 0.0604 fC | extracted core |
 
 **preamp_phase_margin**: preamplifier loop phase margin, detector 1 to 7 pF (at least 55 deg)
 
@@ -272,7 +411,7 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.498 mW | extracted core |
+| tt cd=7p ileak=0.05n | 0.505 mW | extracted core |
 
 **slow_shaper_phase_margin**: slow shaper loop phase margin (at least 55 deg)
 
@@ -286,17 +425,17 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt | 91 deg | extracted core |
-| ss_cold | 81 deg | extracted core |
-| ff_hot | 95 deg | extracted core |
+| tt | 90 deg | extracted core |
+| ss_cold | 89 deg | extracted core |
+| ff_hot | 92 deg | extracted core |
 
 **model_agreement**: model ENC against transistor .noise ENC, same corner (at most 15 %)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.167 % | model |
-| ss_cold cd=7p ileak=0.05n | 0.479 % | model |
-| ff_hot cd=7p ileak=0.05n | 0.350 % | model |
+| tt cd=7p ileak=0.05n | 3.827 % | model |
+| ss_cold cd=7p ileak=0.05n | 4.224 % | model |
+| ff_hot cd=7p ileak=0.05n | 2.942 % | model |
 
 **enc_typical**: ENC at typical, 7 pF (at most 150 e-)
 
@@ -308,7 +447,7 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n temp=0 | 1.301 keV | model |
+| tt cd=7p ileak=0.05n temp=0 | 1.258 keV | model |
 
 **logic_bench**: self-checking bench around the calibration model (0 failures)
 
@@ -367,10 +506,10 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 23.34 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n | 23.35 mV/fC | extracted core |
 | tt cd=7p ileak=0.5n | 20.78 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n | 20.86 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.5n | 17.86 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n | 20.87 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.5n | 17.87 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.05n | 25.30 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.5n | 23.30 mV/fC | extracted core |
 
@@ -383,7 +522,7 @@ Every row of the configuration `mastrel` with its status in the run.
 | ss_cold cd=7p ileak=0.05n | 2.457 us | extracted core |
 | ss_cold cd=7p ileak=0.5n | 2.023 us | extracted core |
 | ff_hot cd=7p ileak=0.05n | 1.775 us | extracted core |
-| ff_hot cd=7p ileak=0.5n | 1.562 us | extracted core |
+| ff_hot cd=7p ileak=0.5n | 1.563 us | extracted core |
 
 **powerup_trim**: the power-up trim code equals that of a second calibration in the same run, started later (at most 0 codes)
 
@@ -411,20 +550,20 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.0315 mV | extracted core |
-| tt cd=7p ileak=0.5n | 0.00345 mV | extracted core |
-| ss_cold cd=7p ileak=0.05n | 0.0174 mV | extracted core |
-| ss_cold cd=7p ileak=0.5n | 0.00187 mV | extracted core |
-| ff_hot cd=7p ileak=0.05n | 0.0394 mV | extracted core |
-| ff_hot cd=7p ileak=0.5n | 0.00327 mV | extracted core |
+| tt cd=7p ileak=0.05n | 0.0253 mV | extracted core |
+| tt cd=7p ileak=0.5n | 0.00277 mV | extracted core |
+| ss_cold cd=7p ileak=0.05n | 0.0140 mV | extracted core |
+| ss_cold cd=7p ileak=0.5n | 0.00150 mV | extracted core |
+| ff_hot cd=7p ileak=0.05n | 0.0316 mV | extracted core |
+| ff_hot cd=7p ileak=0.5n | 0.00263 mV | extracted core |
 
 **powerup_rails**: how far any saved node leaves the rails during the supply ramp, at most a junction drop (at most 0.5 V)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 9.49e-18 V | extracted core |
+| tt cd=7p ileak=0.05n | 1.05e-17 V | extracted core |
 | ss_cold cd=7p ileak=0.05n | 0.000739 V | extracted core |
-| ff_hot cd=7p ileak=0.05n | 1.07e-17 V | extracted core |
+| ff_hot cd=7p ileak=0.05n | 4.75e-18 V | extracted core |
 
 **slow_gain_high_leakage**: slow gain with 0.5 nA of leakage (15 to 30 mV/fC)
 
@@ -438,8 +577,8 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p | 1.813 us | extracted core |
-| ss_cold cd=7p | 2.009 us | extracted core |
+| tt cd=7p | 1.814 us | extracted core |
+| ss_cold cd=7p | 2.010 us | extracted core |
 | ff_hot cd=7p | 1.562 us | extracted core |
 
 **slow_gain_mismatch**: slow gain, every mismatch sample (15 to 30 mV/fC)
@@ -449,24 +588,24 @@ Every row of the configuration `mastrel` with its status in the run.
 | tt cd=7p ileak=0.05n sample 1 | 23.26 mV/fC | extracted core |
 | tt cd=7p ileak=0.05n sample 2 | 23.35 mV/fC | extracted core |
 | tt cd=7p ileak=0.05n sample 3 | 23.35 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 4 | 23.46 mV/fC | extracted core |
-| tt cd=7p ileak=0.05n sample 5 | 23.37 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 4 | 23.47 mV/fC | extracted core |
+| tt cd=7p ileak=0.05n sample 5 | 23.38 mV/fC | extracted core |
 | tt cd=7p ileak=0.05n sample 6 | 23.23 mV/fC | extracted core |
 | tt cd=7p ileak=0.05n sample 7 | 23.35 mV/fC | extracted core |
 | tt cd=7p ileak=0.05n sample 8 | 23.31 mV/fC | extracted core |
 | tt cd=7p ileak=0.05n sample 9 | 23.20 mV/fC | extracted core |
 | tt cd=7p ileak=0.05n sample 10 | 23.26 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 1 | 20.80 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 2 | 20.91 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 3 | 20.90 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 1 | 20.82 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 2 | 20.92 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 3 | 20.92 mV/fC | extracted core |
 | ss_cold cd=7p ileak=0.05n sample 4 | 21.04 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 5 | 20.93 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 5 | 20.94 mV/fC | extracted core |
 | ss_cold cd=7p ileak=0.05n sample 6 | 20.76 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 7 | 20.92 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 8 | 20.87 mV/fC | extracted core |
-| ss_cold cd=7p ileak=0.05n sample 9 | 20.72 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 7 | 20.93 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 8 | 20.88 mV/fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 9 | 20.73 mV/fC | extracted core |
 | ss_cold cd=7p ileak=0.05n sample 10 | 20.83 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 1 | 25.22 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 1 | 25.23 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 2 | 25.31 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 3 | 25.31 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 4 | 25.43 mV/fC | extracted core |
@@ -474,7 +613,7 @@ Every row of the configuration `mastrel` with its status in the run.
 | ff_hot cd=7p ileak=0.05n sample 6 | 25.19 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 7 | 25.30 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 8 | 25.27 mV/fC | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 9 | 25.15 mV/fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 9 | 25.16 mV/fC | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 10 | 25.22 mV/fC | extracted core |
 
 **slow_peaking_mismatch**: slow peaking time, every mismatch sample (1.5 to 2.5 us)
@@ -490,7 +629,7 @@ Every row of the configuration `mastrel` with its status in the run.
 | tt cd=7p ileak=0.05n sample 7 | 2.121 us | extracted core |
 | tt cd=7p ileak=0.05n sample 8 | 2.125 us | extracted core |
 | tt cd=7p ileak=0.05n sample 9 | 2.105 us | extracted core |
-| tt cd=7p ileak=0.05n sample 10 | 2.119 us | extracted core |
+| tt cd=7p ileak=0.05n sample 10 | 2.120 us | extracted core |
 | ss_cold cd=7p ileak=0.05n sample 1 | 2.457 us | extracted core |
 | ss_cold cd=7p ileak=0.05n sample 2 | 2.445 us | extracted core |
 | ss_cold cd=7p ileak=0.05n sample 3 | 2.440 us | extracted core |
@@ -502,21 +641,21 @@ Every row of the configuration `mastrel` with its status in the run.
 | ss_cold cd=7p ileak=0.05n sample 9 | 2.415 us | extracted core |
 | ss_cold cd=7p ileak=0.05n sample 10 | 2.439 us | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 1 | 1.783 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 2 | 1.775 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 2 | 1.776 us | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 3 | 1.774 us | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 4 | 1.775 us | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 5 | 1.770 us | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 6 | 1.768 us | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 7 | 1.775 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 8 | 1.778 us | extracted core |
-| ff_hot cd=7p ileak=0.05n sample 9 | 1.765 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 8 | 1.779 us | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 9 | 1.766 us | extracted core |
 | ff_hot cd=7p ileak=0.05n sample 10 | 1.775 us | extracted core |
 
 **fast_peaking**: fast peaking time within 10% of 0.3 us (0.27 to 0.33 us)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 0.290 us | extracted core |
+| tt cd=7p ileak=0.05n | 0.308 us | extracted core |
 
 **detector_shot_noise**: detector model's noise current density over 2 q ileak, at 1 kHz (0.98 to 1.02)
 
@@ -533,9 +672,17 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p ileak=0.05n | 155.7 e- | model |
-| ss_cold cd=7p ileak=0.05n | 130.3 e- | model |
-| ff_hot cd=7p ileak=0.05n | 186.0 e- | model |
+| tt cd=7p ileak=0.05n | 150.0 e- | model |
+| ss_cold cd=7p ileak=0.05n | 125.4 e- | model |
+| ff_hot cd=7p ileak=0.05n | 179.9 e- | model |
+
+**model_agreement_12p**: model ENC against transistor .noise ENC at 12 pF, outside the parameter runs, same corner (at most 15 %)
+
+| where | value | from |
+|---|---|---|
+| tt cd=12p ileak=0.05n | 2.608 % | model |
+| ss_cold cd=12p ileak=0.05n | 2.978 % | model |
+| ff_hot cd=12p ileak=0.05n | 1.614 % | model |
 
 **preamp_loop_gain**: preamplifier loop gain at 100 kHz with a 7 pF detector (at least 30 dB)
 
@@ -549,7 +696,7 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p | 172.7 mV | extracted core |
+| tt cd=7p | 182.4 mV | extracted core |
 | ss_cold cd=7p | 110.3 mV | extracted core |
 | ff_hot cd=7p | 153.9 mV | extracted core |
 
@@ -573,9 +720,9 @@ Every row of the configuration `mastrel` with its status in the run.
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p | 7.571 % | extracted core |
-| ss_cold cd=7p | 9.983 % | extracted core |
-| ff_hot cd=7p | 5.524 % | extracted core |
+| tt cd=7p | 7.575 % | extracted core |
+| ss_cold cd=7p | 10.00 % | extracted core |
+| ff_hot cd=7p | 5.531 % | extracted core |
 
 **slow_pileup_high_leakage**: slow peak of a 59.54 keV deposit 20 us after another, against a lone one, 0.5 nA (at most 2 %)
 
@@ -583,20 +730,55 @@ Every row of the configuration `mastrel` with its status in the run.
 |---|---|---|
 | tt cd=7p | 11.77 % | extracted core |
 | ss_cold cd=7p | 14.15 % | extracted core |
-| ff_hot cd=7p | 9.087 % | extracted core |
+| ff_hot cd=7p | 9.089 % | extracted core |
 
 **slow_linearity_low_leakage**: slow gain at 122.06 keV against that at 59.54 keV, 0.05 nA (at most 1 %)
 
 | where | value | from |
 |---|---|---|
 | tt cd=7p | 0.894 % | extracted core |
-| ss_cold cd=7p | 1.578 % | extracted core |
+| ss_cold cd=7p | 1.562 % | extracted core |
 | ff_hot cd=7p | 0.439 % | extracted core |
 
 **slow_linearity_high_leakage**: slow gain at 122.06 keV against that at 59.54 keV, 0.5 nA (at most 1 %)
 
 | where | value | from |
 |---|---|---|
-| tt cd=7p | 3.712 % | extracted core |
-| ss_cold cd=7p | 4.836 % | extracted core |
-| ff_hot cd=7p | 3.144 % | extracted core |
+| tt cd=7p | 3.713 % | extracted core |
+| ss_cold cd=7p | 4.828 % | extracted core |
+| ff_hot cd=7p | 3.145 % | extracted core |
+
+**pulse_threshold**: charge at which a 0.3 us fast pulse fires half the time, against (vth - vref) over the fast gain, every mismatch sample (+-0.3 fC)
+
+| where | value | from |
+|---|---|---|
+| tt cd=7p ileak=0.05n sample 1 | 0.0391 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 2 | 0.0655 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 3 | 0.0395 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 4 | 0.0137 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 5 | 0.0129 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 6 | 0.0135 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 7 | -0.0373 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 8 | 0.0133 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 9 | 0.0391 fC | extracted core |
+| tt cd=7p ileak=0.05n sample 10 | 0.0137 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 1 | 0.0140 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 2 | 0.0139 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 3 | 0.0416 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 4 | -0.0138 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 5 | -0.0137 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 6 | 0.0411 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 7 | 0.0136 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 8 | 0.0137 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 9 | 0.0140 fC | extracted core |
+| ss_cold cd=7p ileak=0.05n sample 10 | 0.0141 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 1 | 0.0852 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 2 | 0.0882 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 3 | 0.0851 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 4 | 0.0124 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 5 | 0.0370 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 6 | 0.0132 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 7 | -0.0110 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 8 | 0.0605 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 9 | 0.0612 fC | extracted core |
+| ff_hot cd=7p ileak=0.05n sample 10 | 0.0124 fC | extracted core |
