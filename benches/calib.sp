@@ -1,6 +1,6 @@
 mastrel calib: trim search, trip points and the pulse threshold, on the fast chain
 * threshold programmed 30 mV above vref, about 1.6 fC at the fast gain at tt
-.param vprog=0.030
+.param vref=0.65 vprog=0.030
 .include logic.inc
 
 vdd vdd 0 {vdd}
@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 islow vdd ibias_slow dc 2u
 ifast vdd ibias_fast dc 2u
 idisc vdd ibias_disc dc 4u
-vvref vref_src 0 0.65
+vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 cvref vref 0 10p
 
@@ -110,7 +110,7 @@ cw_cal cal 0 15f
 cw_mute mute 0 15f
 
 * programmed threshold; the control block ramps it for the residual trip point
-vvth vth_src 0 pwl(0 {0.65 + vprog} 1 {0.65 + vprog})
+vvth vth_src 0 pwl(0 {vref + vprog} 1 {vref + vprog})
 rvth vth_src vth 1k
 cvth vth 0 1p
 

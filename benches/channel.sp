@@ -27,7 +27,7 @@ rclk clk_src clk 100
 
 * threshold 30 mV above vref, which the fast gain makes about 1.6 fC at tt and 1.55 to 1.74 fC
 * over the corners (fast_gain_mv_fc of this bench)
-vvth vth_src 0 {0.65 + 0.030}
+vvth vth_src 0 {vref + 0.030}
 rvth vth_src vth 1k
 cvth vth 0 1p
 

@@ -3,7 +3,7 @@
 .include bias.inc
 .include static_logic.inc
 vdd vdd 0 {vdd}
-vvth vth_src 0 {0.65 + 0.030}
+vvth vth_src 0 {vref + 0.030}
 rvth vth_src vth 1k
 xch in slow fast vth vref ibias_pre ibias_rf irep ibias_slow ibias_fast ibias_disc
 + clk rst_n por_n start hit done

@@ -24,7 +24,7 @@ ifast_probe 0 fast_fb dc 0 ac {fast_i}
 
 * next stages: the discriminator at code 10000, cal low
 vlogic_hi logic_hi 0 {vdd}
-vvth vth_src 0 {0.65 + 0.030}
+vvth vth_src 0 {vref + 0.030}
 rvth vth_src vth 1k
 xdisc fast vth vref 0 logic_hi 0 0 0 0 disc ibias_disc vdd 0 discriminator
 cslow slow 0 1p

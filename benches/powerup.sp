@@ -1,5 +1,5 @@
 mastrel power-up: supply ramped from zero, resets released, two calibrations, one deposit
-.param cd=7p ileak=0.05n trst=50u tstart=650u tagain={tstart+40u} tdep={tagain+50u}
+.param vref=0.65 cd=7p ileak=0.05n trst=50u tstart=650u tagain={tstart+40u} tdep={tagain+50u}
 .include ../circuits/mastrel_top.spice
 .include detector.inc
 
@@ -13,7 +13,7 @@ irep vdd irep dc 1n pwl(0 0 5u 0 10u 1n)
 islow vdd ibias_slow dc 2u pwl(0 0 5u 0 10u 2u)
 ifast vdd ibias_fast dc 2u pwl(0 0 5u 0 10u 2u)
 idisc vdd ibias_disc dc 4u pwl(0 0 5u 0 10u 4u)
-vvref vref_src 0 dc 0.65 pwl(0 0 10u 0.65)
+vvref vref_src 0 dc {vref} pwl(0 0 10u {vref})
 rvref vref_src vref 1k
 cvref vref 0 10p
 
@@ -29,7 +29,7 @@ rstart start_src start 100
 vclk clk_src 0 pulse(0 {vdd} 10u 2n 2n 248n 500n)
 rclk clk_src clk 100
 
-vvth vth_src 0 dc {0.65 + 0.030} pwl(0 0 10u {0.65 + 0.030})
+vvth vth_src 0 dc {vref + 0.030} pwl(0 0 10u {vref + 0.030})
 rvth vth_src vth 1k
 cvth vth 0 1p
 

@@ -49,8 +49,10 @@ Xrl_thr1 thrside_0 thrside_1 vss sky130_fd_pr__res_high_po_0p35 l=40
 Xrl_thr2 thrside_1 thrside_2 vss sky130_fd_pr__res_high_po_0p35 l=40
 Xrl_thr3 thrside_2 thrside vss sky130_fd_pr__res_high_po_0p35 l=40
 
-* thr hangs on the mux's minimum switches, so a pulse on inp moved it through the pair's
-* capacitance by up to 4 mV at ss_cold and held back the decision. About 4 pF holds it.
+* thr is driven only through the mux's switches, so a pulse on inp moves it through the pair's
+* gate capacitance. With minimum switches and no capacitor it moved by up to 4 mV at ss_cold and
+* held back the decision. A run with the wide switches and no capacitor gave a pulse threshold
+* error of 0.041 fC at ss_cold nominal, so about 4 pF is margin against the kick, not a need.
 Xcthr thr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * comparator stage, 4 uA

@@ -393,7 +393,8 @@ datasheet changes that followed. E3 is still open, with its rows in ``signoff/pe
        when a record is missing.
      - ``tests/test_datasheet.py`` and ``tests/test_sensitivity.py``; the ``channel`` bench at tt
        gives the same figures through the top level (slow gain 23.34 mV/fC, peak 2.119 us,
-       0.498 mW, one hit). The model's records and the datasheet itself wait for the next sign-off run.
+       0.498 mW, one hit). The datasheet and the README's results were generated from the sign-off
+       run of commit 1ffc92d.
 
 Review of the margin changes
 ----------------------------
@@ -459,3 +460,58 @@ the pole-zero anchor and the vgrf buffer, transients of 3 to 12 ms, mismatch sam
      - minor
      - Network and its comments taken out; documents rewritten from the final runs.
      - This table and the design notes.
+
+Review of the threshold, model and datasheet changes
+----------------------------------------------------
+
+The discriminator, the calib bench, the parametric model and the datasheet were read against
+the specification by a reviewer who had no part in them, with scratch runs of their own at
+commit 1ffc92d (channel and calib benches, extracted core, with and without the capacitor on
+``thr``, with the threshold moved). No finding failed a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q13
+     - The new comparator stage still kicks ``fast`` by about 0.5 mV when it fires, so the fast
+       gain and peak that the channel bench reads belong to a pulse that fires near its crest.
+       The design notes gave the kick to the old comparator alone.
+     - minor
+     - None; the kick is 3% of the crest. The design notes say so.
+     - Design notes, Discriminator speed and the pulse threshold.
+   * - Q14
+     - The calib bench's stand-in for the preamplifier gives a fast pulse that peaks 5 to 16%
+       earlier than the channel's, with the same gain and baseline.
+     - minor
+     - None; the shorter crest is the harder case for the comparator, and the channel bench's
+       hit counts either side of the calib bench's 50% points agree with them.
+     - Design notes, as above.
+   * - Q15
+     - The fast peak is 0.337 us at ss_cold; ``fast_peaking`` holds it at tt only.
+     - margin
+     - None; the specification sets 0.3 us at typical. Stated in the design notes.
+     - Row ``fast_peaking`` (tt); row ``pulse_threshold`` at every corner.
+   * - Q16
+     - The residual after trim spreads over one to two LSB because the LSB is about the rms
+       noise at ``fast`` during the search.
+     - margin
+     - None; the worst residual is 0.064 fC against 0.3 fC.
+     - Row ``residual_offset``.
+   * - Q17
+     - The comment beside the capacitor on ``thr`` still spoke of minimum switches; without the
+       capacitor the wide switches gave 0.041 fC at ss_cold nominal.
+     - minor
+     - Comment rewritten with that figure.
+     - ``circuits/discriminator.spice``.
+   * - Q18
+     - vth was a fixed 0.68 V in the benches while vref was a parameter of the bench bias, so a
+       moved vref would have moved the programmed threshold.
+     - minor
+     - vth is ``{vref + 0.030}`` in the channel, power-up, calib, loop and static benches.
+     - The benches; ``tests/test_datasheet.py`` reads vth from the channel bench.

@@ -658,3 +658,29 @@ The channel bench's noisy run injected its noise the same way, at the detector. 
 between the search and the deposit, against about 0.9 mV from .noise. It now injects the noise
 as the calib bench does, and the same run gives 0.88 mV rms there, still one hit, and the same
 quiet figures (slow gain 23.35 mV/fC, fast gain 18.46 mV/fC, fast peak 0.308 us, 0.505 mW).
+
+### Left open after the review of these changes
+
+A review of the threshold, model and datasheet changes, with scratch runs of its own at commit
+1ffc92d (extracted core), found no failing row. Four of its findings stay as they are, with the
+reasons below; the table in the design review (Q13 to Q18) gives all six.
+
+- The new comparator stage kicks `fast` too, by about 0.5 mV either way when it fires (channel
+  bench, tt). Item 2 above is therefore only partly right: the old comparator's kick was larger,
+  but the new one still shapes the crest a little. The channel bench reads the fast gain and peak
+  of a deposit that fires near its crest, so those two figures belong to a pulse that fires; a
+  pulse below threshold would read a slightly different peak. The kick is a tenth of the row's
+  window of 60 ns in time and 3% of the crest in amplitude, and it is left.
+- The calib bench's stand-in for the preamplifier (a source copying Cf's voltage onto the
+  follower) gives a fast pulse that peaks 5 to 16% earlier than the channel's, over the corners,
+  with the same gain and baseline. An earlier crest is a shorter one, which is the harder case for
+  the comparator. The channel bench's hit counts at charges either side of the calib bench's 50%
+  points agree with them.
+- The fast peak is 0.337 us at ss_cold (review run, channel bench). `fast_peaking` is held at tt
+  only, as the specification's 0.3 us is a target at typical, and the datasheet gives it at tt
+  only. At ss_cold the peak is 12% late; the pulse threshold row is met there all the same, and
+  the calib bench's earlier stand-in pulse (above) is the harder case.
+- The residual after trim is limited by the noise during the search: the LSB (0.67, 0.90 and
+  1.12 mV at ss_cold, tt and ff_hot) is about the rms noise at `fast`, and the residuals spread
+  over one to two LSB. The row's worst is 0.064 fC against 0.3 fC; a finer trim would need more
+  votes a step, which lengthens the search, and is not needed for the row.
