@@ -18,7 +18,7 @@ discriminator and the logic are schematics.
 
 <!-- results begin -->
 
-Figures from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), written by `make datasheet` at the tree's commit 1ffc92d. They are figures of runs with pbias, preamp and rfbias extracted by Magic and the other cells as schematics unless a row says otherwise. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
+Figures from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), written by `make datasheet` at the tree's commit 35ddd68. They are figures of runs with pbias, preamp and rfbias extracted by Magic and the other cells as schematics unless a row says otherwise. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Mismatch rows run 10 samples a corner.
 
 | figure | tt | ss_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|

@@ -4,7 +4,7 @@
 
 mastrel is one readout channel for a silicon-strip gamma-ray spectrometer in SKY130. A charge-sensitive preamplifier with a replica-biased MOSFET feedback resistor drives a slow (2 us) and a fast (0.3 us) CR-RC shaper, and a discriminator on the fast output trims its own offset at power-up.
 
-Every figure below comes from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), read from `build/signoff/mastrel` by `make datasheet` at the tree's commit 1ffc92d, or from a committed record that it names. Each one says whether it was simulated on the schematic, on the extracted layout, with the drawn cells extracted and the rest schematic (extracted core), or comes from the noise model. The extraction adds a fringe capacitance between `in` and `fb` to the drawn Cf, so the extracted slow gain is lower than the schematic's (design notes, Cf in the extraction).
+Every figure below comes from the sign-off run `mastrel` (signoff 1.6c, verdict OPEN, its 26 inputs as in the tree), read from `build/signoff/mastrel` by `make datasheet` at the tree's commit 35ddd68, or from a committed record that it names. Each one says whether it was simulated on the schematic, on the extracted layout, with the drawn cells extracted and the rest schematic (extracted core), or comes from the noise model. The extraction adds a fringe capacitance between `in` and `fb` to the drawn Cf, so the extracted slow gain is lower than the schematic's (design notes, Cf in the extraction).
 
 ## Pins
 
