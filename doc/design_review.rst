@@ -515,3 +515,9 @@ commit 1ffc92d (channel and calib benches, extracted core, with and without the 
      - minor
      - vth is ``{vref + 0.030}`` in the channel, power-up, calib, loop and static benches.
      - The benches; ``tests/test_datasheet.py`` reads vth from the channel bench.
+   * - Q19
+     - Read later: ``por_n``'s release gives one hit with no deposit, and noise on ``vdd`` reaches
+       the input (1 mV on 7 pF is 7 fC). The datasheet stated neither.
+     - datasheet
+     - Both stated.
+     - Datasheet: Pins, Operating conditions, Power-up sequence.

@@ -983,17 +983,21 @@ def pin_rows(run, sources, sensitivity):
                          driver, sources.bench.name])
         elif pin in ("rst_n", "por_n", "start"):
             use = {"rst_n": "active low, resets the calibration logic (code 10000, cal low, done low)",
-                   "por_n": "active low, closes the preamplifier's reset switch and the bias filters' bypass, and blocks hit",
+                   "por_n": "active low, closes the preamplifier's reset switch and the bias filters' bypass, and blocks "
+                            "hit while low. Its release gives one hit with no deposit.",
                    "start": "a high pulse starts the trim search"}[pin]
             rows.append([pin, direction, f"0 to vdd, {use}", "see Power-up sequence", driver, sources.powerup.name])
         elif pin in ("hit", "done"):
             instance, cell = sources.channel.driver(pin)
-            use = {"hit": "one high pulse a deposit above the threshold", "done": "high once the search has finished"}[pin]
+            use = {"hit": "one high pulse a deposit above the threshold once `done` is high (the release of `por_n` "
+                          "gives one hit with no deposit)",
+                   "done": "high once the search has finished"}[pin]
             rows.append([pin, direction, f"0 to vdd from {cell}, {use}", "no load outside the channel in the benches",
                          driver, sources.channel.name])
         elif pin == "vdd":
             rows.append([pin, direction, f"{si(power * 1e-3 / sources.vdd, 'A')} at {sources.vdd:g} V, tt, idle, "
-                         "with the bias currents", "1.62 to 1.98 V", driver, f"run {run.name}, row power"])
+                         "with the bias currents", "1.62 to 1.98 V, noiseless in every noise figure (Operating conditions)",
+                         driver, f"run {run.name}, row power"])
         elif pin == "vss":
             rows.append([pin, direction, "0 V", "", driver, ""])
     return rows
@@ -1075,6 +1079,10 @@ def conditions_section(run, sources):
     return "\n\n".join([
         "The channel is specified over these ranges. The clock is that of the benches.",
         table(["condition", "range", "typical"], rows),
+        "Every noise figure assumes a noiseless `vdd`, with the strip's capacitance returned to `vss` as in the "
+        "detector model. `in` follows `vdd`, because the input device's source is on `vdd`, so a voltage on `vdd` "
+        "reaches the input as a charge of the strip capacitance times that voltage (1 mV on 7 pF is 7 fC). The "
+        "analog supply must be filtered with this in mind.",
         f"The sign-off corners are {corner_words(run)}. They pair high passives with cold and low passives with "
         "heat. The rest of the box of supplies, temperatures and passives is run outside CI (Over the box).",
     ])
@@ -1097,6 +1105,8 @@ def powerup_section(run, sources, currents):
         "and `rst_n` resets the calibration logic. The sequence below is the one that the `powerup` bench runs "
         "at every corner and at 0.05 and 0.5 nA, read from its deck.",
         table(["step", "time from the start of the supply ramp"], steps),
+        "The release of `por_n` steps `amp` as the followers take it over, and this gives one hit with no deposit "
+        "at every corner. The chip's trigger logic should ignore `hit` until `done` rises.",
         f"The search takes {sources.logic['BITS']} bits of {sources.logic['SETTLE']} settling and "
         f"{sources.logic['VOTES']} voting cycles each. `amp` must have settled before `start`, because the search "
         "nulls the fast baseline of that moment. The supply must be in range for at least 40 us before `por_n` "

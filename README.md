@@ -101,11 +101,13 @@ the PNGs above with KLayout.
 ## Power-up and integration
 
 The chip has two resets. `por_n` closes the preamplifier's reset switch and the bias filters'
-bypass, and `rst_n` resets the calibration logic. `circuits/mastrel_top.spice` is an example top
-level with the calibration logic wired in, as the channel and power-up benches use it. The
-datasheet gives its pins with their levels, the operating conditions, the power-up sequence, the
-sensitivity to each bias current and the result over the box. It reads them from the netlists, the
-benches and the design notes, so a change there shows up at the next `make datasheet`.
+bypass, and `rst_n` resets the calibration logic. The release of `por_n` gives one hit with no
+deposit, as the followers take `amp` over, so the chip's trigger logic should ignore `hit` until
+`done` rises. `circuits/mastrel_top.spice` is an example top level with the calibration logic wired
+in, as the channel and power-up benches use it. The datasheet gives its pins with their levels, the
+operating conditions, the power-up sequence, the sensitivity to each bias current and the result
+over the box. It reads them from the netlists, the benches and the design notes, so a change there
+shows up at the next `make datasheet`.
 
 ## Noise model
 

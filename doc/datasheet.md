@@ -25,11 +25,11 @@ A chip instantiates `mastrel_top` (circuits/mastrel_top.spice), which holds the 
 | ibias_disc | current in | 4 uA into the pin, discriminator and trim DAC | simulated at 0.8 and 1.2 times (tt), see Bias sensitivity | a current source from vdd | benches/bias.inc |
 | clk | input | 0 to vdd, 2 MHz, 2 ns edges | the trim search settles 4 cycles a bit, set for this clock | the chip's clock | benches/channel.sp |
 | rst_n | input | 0 to vdd, active low, resets the calibration logic (code 10000, cal low, done low) | see Power-up sequence | the chip's sequencer | benches/powerup.sp |
-| por_n | input | 0 to vdd, active low, closes the preamplifier's reset switch and the bias filters' bypass, and blocks hit | see Power-up sequence | the chip's power-on reset | benches/powerup.sp |
+| por_n | input | 0 to vdd, active low, closes the preamplifier's reset switch and the bias filters' bypass, and blocks hit while low. Its release gives one hit with no deposit. | see Power-up sequence | the chip's power-on reset | benches/powerup.sp |
 | start | input | 0 to vdd, a high pulse starts the trim search | see Power-up sequence | the chip's sequencer | benches/powerup.sp |
-| hit | output | 0 to vdd from sky130_fd_sc_hd__and3b_2, one high pulse a deposit above the threshold | no load outside the channel in the benches | to the chip's trigger logic | circuits/channel.spice |
+| hit | output | 0 to vdd from sky130_fd_sc_hd__and3b_2, one high pulse a deposit above the threshold once `done` is high (the release of `por_n` gives one hit with no deposit) | no load outside the channel in the benches | to the chip's trigger logic | circuits/channel.spice |
 | done | output | 0 to vdd from sky130_fd_sc_hd__buf_2, high once the search has finished | no load outside the channel in the benches | to the chip's sequencer | circuits/channel.spice |
-| vdd | supply | 281 uA at 1.8 V, tt, idle, with the bias currents | 1.62 to 1.98 V | the analog supply | run mastrel, row power |
+| vdd | supply | 281 uA at 1.8 V, tt, idle, with the bias currents | 1.62 to 1.98 V, noiseless in every noise figure (Operating conditions) | the analog supply | run mastrel, row power |
 | vss | ground | 0 V |  | the analog ground |  |
 
 On the channel's side every logic net ends at a kit standard cell (sky130_fd_sc_hd), so no bridge of the simulation drives an analog node.
@@ -70,6 +70,8 @@ The channel is specified over these ranges. The clock is that of the benches.
 | detector leakage | 0.05 to 0.5 nA | 0.05 nA |
 | clock clk | 2 MHz | 2 MHz |
 
+Every noise figure assumes a noiseless `vdd`, with the strip's capacitance returned to `vss` as in the detector model. `in` follows `vdd`, because the input device's source is on `vdd`, so a voltage on `vdd` reaches the input as a charge of the strip capacitance times that voltage (1 mV on 7 pF is 7 fC). The analog supply must be filtered with this in mind.
+
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). They pair high passives with cold and low passives with heat. The rest of the box of supplies, temperatures and passives is run outside CI (Over the box).
 
 Mismatch rows run 10 samples a corner with a fixed seed.
@@ -84,6 +86,8 @@ The chip has two resets. `por_n` closes the preamplifier's reset switch and the 
 | `por_n` and `rst_n` held low | until 50 us |
 | `start` pulse, 1 us | 650 us or later |
 | calibration done | 55 clock cycles (27.5 us) and the synchroniser after `start` |
+
+The release of `por_n` steps `amp` as the followers take it over, and this gives one hit with no deposit at every corner. The chip's trigger logic should ignore `hit` until `done` rises.
 
 The search takes 5 bits of 4 settling and 7 voting cycles each. `amp` must have settled before `start`, because the search nulls the fast baseline of that moment. The supply must be in range for at least 40 us before `por_n` rises (design notes, Power-up: the bias filters, not vgrf), and `amp` then takes about 600 us to settle (design notes, Power-up after the new amplifier). After a later `rst_n` alone the analog part is not disturbed, so the bench starts the second search 2 us after the release of `rst_n`.
 
@@ -277,7 +281,7 @@ Every row of the configuration `mastrel` with its status in the run.
 | hold slack, slow corner, 5% derate | at least 0 ns | 0.720 ns |  |  | met | routed by the stock flow | pass |
 | setup slack, fast corner, 5% derate | at least 0 ns | 398.5 ns |  |  | met | routed by the stock flow | pass |
 | hold slack, fast corner, 5% derate | at least 0 ns | 0.0970 ns |  |  | met | routed by the stock flow | pass |
-| one hit for one 59.54 keV deposit after a supply ramp from zero and the power-up calibration | 1 hits | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | met | extracted core | pass |
+| one hit for one 59.54 keV deposit, counted from 5 us after the power-up calibration is done | 1 hits | 1 / 1 hits | 1 / 1 hits | 1 / 1 hits | met | extracted core | pass |
 | slow gain of the deposit after power-up | 15 to 30 mV/fC | 23.35 / 20.78 mV/fC | 20.87 / 17.87 mV/fC | 25.30 / 23.30 mV/fC | 16% (ff_hot) | extracted core | pass |
 | slow peaking time of the deposit after power-up | 1.5 to 2.5 us | 2.122 / 1.815 us | 2.457 / 2.023 us | 1.775 / 1.563 us | 1.7% (ss_cold) | extracted core | pass |
 | the power-up trim code equals that of a second calibration in the same run, started later | at most 0 codes | 0 / 0 codes | 0 / 0 codes | 0 / 0 codes | met | extracted core | pass |
@@ -491,7 +495,7 @@ Every row of the configuration `mastrel` with its status in the run.
 |---|---|---|
 | tt | 0.0970 ns | routed by the stock flow |
 
-**powerup_function**: one hit for one 59.54 keV deposit after a supply ramp from zero and the power-up calibration (1 hits)
+**powerup_function**: one hit for one 59.54 keV deposit, counted from 5 us after the power-up calibration is done (1 hits)
 
 | where | value | from |
 |---|---|---|
